@@ -1,0 +1,42 @@
+# ============================================================
+#  Makefile   layouts, netlists and tests
+# ============================================================
+MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
+GENERATORS := $(wildcard generators/*.tcl)
+
+LAYOUTS  := build/gds/ota.gds
+NETLISTS := build/spice/ota.spice
+
+.PHONY: all test clean
+
+all: $(LAYOUTS) $(NETLISTS)
+	@echo "layouts:  $(LAYOUTS)"
+	@echo "netlists: $(NETLISTS)"
+
+# ------------------------------------------------------------
+#  Layouts
+# ------------------------------------------------------------
+# Magic may leave an old GDS and still exit 0 after a Tcl error, so the
+# target is removed first and must exist afterwards.
+build/gds/ota.gds: blocks/ota/ota.tcl $(GENERATORS)
+	@mkdir -p build/gds build/mag build/log
+	@rm -f $@
+	$(MAGIC) $< > build/log/$(@F).out 2>&1 || { tail -20 build/log/$(@F).out; exit 1; }
+	@test -s $@ || { tail -20 build/log/$(@F).out; echo "no $@ written"; exit 1; }
+
+# ------------------------------------------------------------
+#  Schematic netlists
+# ------------------------------------------------------------
+build/spice/ota.spice: blocks/ota/ota.spice
+	@mkdir -p build/spice
+	cp $< $@
+
+# ------------------------------------------------------------
+#  Tests
+# ------------------------------------------------------------
+test: all
+	@bash tests/run
+
+clean:
+	rm -rf build

@@ -1,0 +1,62 @@
+# ============================================================
+#  draw.tcl   Magic painting, cells, labels and placement
+# ============================================================
+
+proc dowel::cell_exists {name} {
+    return [expr {[cellname list exists $name] ne "0"}]
+}
+
+proc dowel::set_box {rect} {
+    lassign $rect x0 y0 x1 y1
+    box values [um $x0] [um $y0] [um $x1] [um $y1]
+}
+
+# Each shape is {layer x0 y0 x1 y1}, painted in list order
+proc dowel::paint_shapes {shapes} {
+    foreach shape $shapes {
+        set_box [lrange $shape 1 4]
+        paint [lindex $shape 0]
+    }
+}
+
+proc dowel::put_label {text layer rect {port {}}} {
+    set_box $rect
+    label $text c $layer
+    if {$port ne {}} {
+        port make $port
+    }
+}
+
+# Runs body inside a fresh cell and goes back to the previous edit cell.
+# A failure deletes the half-drawn cell, so nothing is left behind.
+proc dowel::in_new_cell {name body} {
+    if {[cell_exists $name]} {
+        error "cell $name exists already"
+    }
+    set previous [cellname list window]
+    cellname create $name
+    load $name
+    box values 0 0 0 0
+    if {[catch {uplevel 1 $body} message options]} {
+        load $previous
+        if {[cell_exists $name]} {
+            cellname delete $name
+        }
+        return -options $options $message
+    }
+    load $previous
+}
+
+# Places a cell with its origin at x y
+proc dowel::place {cell x y {orientation {}}} {
+    getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]
+}
+
+proc dowel::flatten_children {} {
+    foreach instance [cellname list childinst [cellname list window]] {
+        select clear
+        select cell $instance
+        flatten -doinplace
+    }
+    select clear
+}

@@ -1,0 +1,118 @@
+# ============================================================
+#  all.tcl   unit tests under Magic
+# ============================================================
+# Magic's own command line would read as tcltest options
+set argv {}
+if {[catch {package require tcltest} message]} {
+    puts "==== all.tcl FAILED: $message"
+    puts "unit: 0 passed, 1 failed"
+    exit 1
+}
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+lappend auto_path [file join $root generators]
+
+# Counts add up over all files instead of being reset at each file's end
+set ::tcltest::testSingleFile false
+
+# ------------------------------------------------------------
+#  Helpers shared by the test files
+# ------------------------------------------------------------
+proc cells_now {} {
+    return [lsort [cellname list allcells]]
+}
+
+# Runs a call that must fail, and reports its message and whether any
+# cell appeared.
+proc refused {command} {
+    set before [cells_now]
+    if {![catch {uplevel 1 $command} message]} {
+        return "no error"
+    }
+    set new {}
+    foreach cell [cells_now] {
+        if {$cell ni $before} {
+            lappend new $cell
+        }
+    }
+    if {[llength $new]} {
+        return "$message|new cells: $new"
+    }
+    return "$message|no new cell"
+}
+
+# Size of the top cell's bounding box in um
+proc cell_size {cell} {
+    set previous [cellname list window]
+    load $cell
+    select top cell
+    set size [list [dowel::snap [magic::i2u [box width]]] [dowel::snap [magic::i2u [box height]]]]
+    select clear
+    load $previous
+    return $size
+}
+
+# Layers painted anywhere in a cell
+proc cell_paint {cell} {
+    set previous [cellname list window]
+    load $cell
+    box values -10000um -10000um 10000um 10000um
+    select area
+    set layers [lindex [what -list] 0]
+    select clear
+    box values 0 0 0 0
+    load $previous
+    return $layers
+}
+
+# Port indices and names of a cell, in index order
+proc cell_ports {cell} {
+    set previous [cellname list window]
+    load $cell
+    box values 0 0 0 0
+    set ports {}
+    set last [port last]
+    for {set index [port first]} {$index >= 0} {set index [port $index next]} {
+        lappend ports $index [port $index name]
+        if {$index == $last} break
+    }
+    load $previous
+    return $ports
+}
+
+# ------------------------------------------------------------
+#  Run
+# ------------------------------------------------------------
+# Returns the passed and failed counts. A file that fails to load or
+# holds no test counts as one failure, and a skipped test as failed,
+# because no test here has a constraint.
+proc run_files {root} {
+    set load_failures 0
+    set files [lsort [glob -nocomplain -directory [file join $root tests] *.test]]
+    if {![llength $files]} {
+        puts "==== tests FAILED to load: no *.test file found"
+        incr load_failures
+    }
+    foreach file $files {
+        set total_before $::tcltest::numTests(Total)
+        if {[catch {uplevel #0 [list source $file]} message]} {
+            puts "==== [file tail $file] FAILED to load: $message"
+            incr load_failures
+        } elseif {$::tcltest::numTests(Total) == $total_before} {
+            puts "==== [file tail $file] FAILED to load: it holds no test"
+            incr load_failures
+        }
+    }
+    return [list $::tcltest::numTests(Passed) \
+        [expr {$::tcltest::numTests(Failed) + $::tcltest::numTests(Skipped) + $load_failures}]]
+}
+
+# An error outside the test files must still end the run with a count,
+# because Magic would otherwise wait at its prompt.
+if {[catch {run_files $root} counts]} {
+    puts "==== all.tcl FAILED: $counts"
+    set counts {0 1}
+}
+lassign $counts passed failed
+puts "unit: $passed passed, $failed failed"
+exit [expr {$failed > 0}]

@@ -1,0 +1,46 @@
+# dowel-rack
+
+dowel-rack is a library of Magic Tcl generators for the SKY130 process (sky130A) that draws analog primitives from parameters, and the blocks built only from them. The primitives are an inverter cell, tap rings and routing helpers, with matched res_xhigh_po strings and cap_mim_m3_1 arrays to follow. The first block is the inverter-based fully differential OTA of the Kitami paper on an active RC polyphase filter (Section 5), which the six polyphase sections and their cascade will use. An 8-bit SAR converter, a PNP bias cell, a filter tile and a 10-bit DAC come after them.
+
+Every block is regenerated from the committed source and parameters, so each copy passes the same DRC, LVS and post-extraction benches over the 13 corners of its specification.
+
+## 1 Commands
+
+On a fresh machine with the tools below, two commands are needed.
+
+| Command | Does |
+|---|---|
+| `make` | builds every layout (build/gds/) and schematic netlist (build/spice/) from source |
+| `make test` | runs the unit tests, then `signoff run` on each configuration in signoff/, prints signoff/pending, and ends with `tests: N passed, N failed` |
+
+`.ci/run` installs the Debian packages and the pinned Python packages that are missing, then calls `make test`.
+
+## 2 Tools
+
+The project needs the following tools on PATH and the sky130A kit under `$PDK_ROOT`.
+
+| Tool | Used for |
+|---|---|
+| Magic 8.3 | layout generation and extraction |
+| netgen 1.5 | LVS, through `signoff` |
+| KLayout 0.30 | DRC, through `signoff` |
+| ngspice 45 | simulation |
+| tclsh 8.6 with tcltest | unit tests |
+| `signoff` | the sign-off command of this machine |
+
+`signoff run signoff/NAME.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which `make test` prints.
+
+## 3 Layout
+
+The folders follow the data.
+
+| Path | Holds |
+|---|---|
+| generators/ | Tcl package `dowel` (primitives, routing, rule look-up) |
+| blocks/ota/ | OTA schematic and layout script |
+| benches/ | ngspice decks, one a bench |
+| signoff/ | configurations, copies of the locked limits, the open items |
+| tests/ | tcltest files, cases, fixtures and fault patches |
+| docs/ | datasheets and the review table |
+
+The locked specification is copied into signoff/ with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.

@@ -69,3 +69,4 @@ The whole sign-off run of this configuration took 2 min 21 s on three cores of a
 
 ## 6 CI
 
+`.ci/run` on a clean clone of commit 571b47d, with an empty HOME and CI=true, ended green in 1 min 35 s on an eight-core machine of this kind (`make test` 79 s, the venv install the rest). The final line was `tests: 164 passed, 0 failed`, from 163 unit cases and the `signoff run signoff/ota.toml` verdict SIGNOFF OPEN. A two-core CI machine has not run it yet, and the spec items, which took 77 s here on eight cores, are expected to take about three to four times as long there.

@@ -5,21 +5,13 @@
 # ------------------------------------------------------------
 #  Sizes, one row a group (wn, wp and l in um)
 # ------------------------------------------------------------
-# Each device of a group has fingers x multiplier fingers of width wn or
-# wp, which is m in blocks/ota/ota.spice.
 set sizes {
-    A          0.42   0.84   0.25    2   2
-    BI         0.42   0.84   0.25    2   1
-    BI_DIODE   0.42   0.84   0.25    5   1
-    BO         0.42   0.84   0.25    1   1
-    BO_DIODE   0.42   0.84   0.25    3   2
-    CMFF       0.42   0.84   0.25    3   2
-    CMFB       0.42   0.84   0.25   13   1
-    C          0.84   1.68   0.25   10   2
+    A       0.84   1.68   0.35   2   1
+    B       0.84   1.68   0.35   2   1
+    CMFF    0.84   1.68   0.35   2   1
+    CMFB    0.84   1.68   0.35   2   1
+    C       0.84   1.68   0.35   2   1
 }
-
-# Miller capacitors, xp to outn and xn to outp (w and l in um)
-set miller {w 20 l 20}
 
 # ------------------------------------------------------------
 #  Row, left to right
@@ -27,36 +19,30 @@ set miller {w 20 l 20}
 # The right half mirrors the left half with p and n swapped, so the xp
 # and xn paths see the same wiring.
 set row {
-    C          xp     outn   left
-    A          inp    xp     left
-    CMFF       cmi    xp     left
-    CMFB       cmo    xp     left
-    BI         inp    cmi    left
-    BO         outn   cmo    left
-    BI_DIODE   cmi    cmi    left
-    BO_DIODE   cmo    cmo    right
-    BO         outp   cmo    right
-    BI         inn    cmi    right
-    CMFB       cmo    xn     right
-    CMFF       cmi    xn     right
-    A          inn    xn     right
-    C          xn     outp   right
+    C      xp     outn   left
+    A      inp    xp     left
+    CMFF   cmi    xp     left
+    CMFB   cmo    xp     left
+    B      inp    cmi    left
+    B      outn   cmo    left
+    B      cmi    cmi    left
+    B      cmo    cmo    right
+    B      outp   cmo    right
+    B      inn    cmi    right
+    CMFB   cmo    xn     right
+    CMFF   cmi    xn     right
+    A      inn    xn     right
+    C      xn     outp   right
 }
 
 # Bus tracks, counted away from the row. One track carries a p net on
 # the left half and its n twin on the right half.
 set tracks {
     top      1   {inp inn}
-    top      2   {xp xn}
-    top      3   {outn outp}
-    bottom   1   {cmi}
-    bottom   2   {cmo}
-}
-
-# Capacitor plates: top plate net, bottom plate net, side
-set capacitors {
-    xp   outn   left
-    xn   outp   right
+    top      2   {outn outp}
+    bottom   1   {xp xn}
+    bottom   2   {cmi}
+    bottom   3   {cmo}
 }
 
 set ports {inp inn outp outn vdd vss}
@@ -68,8 +54,6 @@ set bus_width     0.50
 set bus_pitch     0.90
 set bus_clearance 0.60
 set stub_width    0.20
-set strap_width   1.00
-set cap_gap       2.00
 set ring_width    0.29
 set ring_gap      0.50
 
@@ -88,9 +72,8 @@ proc net_track {tracks net} {
 }
 
 proc draw_ota {root} {
-    global sizes miller row tracks capacitors ports
-    global bus_width bus_pitch bus_clearance stub_width strap_width cap_gap
-    global ring_width ring_gap
+    global sizes row tracks ports
+    global bus_width bus_pitch bus_clearance stub_width ring_width ring_gap
 
     lappend ::auto_path [file join $root generators]
     package require dowel
@@ -172,53 +155,6 @@ proc draw_ota {root} {
         dict lappend reach $net $px
     }
 
-    # ------------------------------------------------------------
-    #  Miller capacitors above the top tracks
-    # ------------------------------------------------------------
-    set cap [dowel::mim_cap -cell ota_cap -w [dict get $miller w] -l [dict get $miller l]]
-    load ota
-    set cap_width [dict get $cap width]
-    set cap_y [dowel::snap [expr {[dict get $track_y top 3] + $bus_pitch}]]
-    set cap_top [expr {$cap_y + [dict get $cap height]}]
-    set cap_x {}
-    lassign [dict get $cap capm] capm_x0 capm_y0 capm_x1 capm_y1
-    foreach {top bottom side} $capacitors {
-        if {$side eq "left"} {
-            set x0 [dowel::snap [expr {$centre - $cap_gap / 2.0 - $cap_width}]]
-            dowel::place ota_cap $x0 $cap_y
-            set top_x [dowel::snap [expr {$x0 + ($capm_x0 + $capm_x1) / 2.0}]]
-        } else {
-            set x0 [dowel::snap [expr {$centre + $cap_gap / 2.0}]]
-            dowel::place ota_cap [expr {$x0 + $cap_width}] $cap_y h
-            set top_x [dowel::snap [expr {$x0 + $cap_width - ($capm_x0 + $capm_x1) / 2.0}]]
-        }
-        lappend cap_x $x0 [expr {$x0 + $cap_width}]
-
-        # Top plate down to its track on metal4
-        lassign [net_track $tracks $top] track_side index
-        set ty [dict get $track_y $track_side $index]
-        set plate_y [dowel::snap [expr {$cap_y + ($capm_y0 + $capm_y1) / 2.0}]]
-        dowel::route -layer m4 -width $strap_width -points [list $top_x $plate_y $top_x $ty]
-        dowel::via -from m3 -to m4 -at [list $top_x $ty]
-        dict lappend reach $top $top_x
-
-        # Bottom plate down to its track on metal3, inside the net's span
-        # of stubs where the plate overlaps it
-        set xs [lsort -real [dict get $reach $bottom]]
-        set low [expr {max([lindex $xs 0], $x0 + $strap_width)}]
-        set high [expr {min([lindex $xs end], $x0 + $cap_width - $strap_width)}]
-        if {$low > $high} {
-            set high [expr {$side eq "left" ? $x0 + $cap_width - $strap_width : $x0 + $strap_width}]
-            set low $high
-        }
-        set bottom_x [dowel::snap [expr {($low + $high) / 2.0}]]
-        lassign [net_track $tracks $bottom] track_side index
-        set ty [dict get $track_y $track_side $index]
-        dowel::route -layer m3 -width $strap_width \
-            -points [list $bottom_x $ty $bottom_x [expr {$cap_y + $strap_width}]]
-        dict lappend reach $bottom $bottom_x
-    }
-
     # A track splits at the row centre when it carries a twin pair
     set labels {}
     foreach {side index nets} $tracks {
@@ -240,12 +176,11 @@ proc draw_ota {root} {
     #  Tap ring tied to vss
     # ------------------------------------------------------------
     set pad [expr {[dowel::via_pad m3 2 3] / 2.0}]
-    set left [expr {min(-$pad, [tcl::mathfunc::min {*}$cap_x])}]
-    set right [expr {max($row_width + $pad, [tcl::mathfunc::max {*}$cap_x])}]
-    set low [expr {[dict get $track_y bottom 2] - $pad}]
+    set low [expr {[dict get $track_y bottom 3] - $pad}]
+    set high [expr {[dict get $track_y top 2] + $pad}]
     set ring [dowel::tap_ring -cell ota_ring -kind p -width $ring_width -gap $ring_gap \
-        -box [list [dowel::snap_down $left] [dowel::snap_down $low] \
-                   [dowel::snap_up $right] [dowel::snap_up $cap_top]]]
+        -box [list [dowel::snap_down -$pad] [dowel::snap_down $low] \
+                   [dowel::snap_up [expr {$row_width + $pad}]] [dowel::snap_up $high]]]
     load ota
     dowel::place ota_ring 0 0
     lassign [dict get $ring inner] ix0 - ix1 -
@@ -271,7 +206,7 @@ proc draw_ota {root} {
     set mag_dir [file join $root build mag]
     set gds_dir [file join $root build gds]
     file mkdir $mag_dir $gds_dir
-    set written [list ota ota_ring ota_cap]
+    set written [list ota ota_ring]
     dict for {group cell} $cells {
         lappend written [dict get $cell name]
     }

@@ -6,11 +6,21 @@ ota_op   quiescent supply current
 Vdd vdd 0 {vdd}
 Xdut inp inn outp outn vdd 0 ota
 
-* DC point held by the feedback inductors
-Lfp outp inp 1e6
-Lfn outn inn 1e6
 Clp outp 0 5p
 Cln outn 0 5p
+
+* source level at the trip point of the unit inverter
+.include $ROOT/benches/replica.inc
+Xtrip trip vdd 0 trip_replica
+Es vs 0 trip 0 1
+
+* Each input sits halfway between its output and the trip point. With
+* the outputs tied straight to the inputs the common mode has more than
+* one operating point, and with this divider it has one.
+Rfp outp inp 1e9
+Rfn outn inn 1e9
+Rsp vs inp 1e9
+Rsn vs inn 1e9
 
 .control
 op

@@ -9,10 +9,10 @@ ota_startup   supply ramp and common-mode kicks in section 1 feedback
 * supply ramp for the transient, full supply for the operating point
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
-* source level from a replica inverter trip point
-XRn vr vr 0   0   sky130_fd_pr__nfet_01v8 w=1 l=0.35
-XRp vr vr vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.35
-Es vs 0 vr 0 1
+* source level at the trip point of the unit inverter
+.include $ROOT/benches/replica.inc
+Xtrip trip vdd 0 trip_replica
+Es vs 0 trip 0 1
 
 * section 1 feedback network
 Xdut inp inn outp outn vdd 0 ota

@@ -5,7 +5,7 @@ namespace eval dowel {
     variable home [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules options draw inverter tap_ring route} {
+foreach part {rules options draw inverter tap_ring mim_cap route} {
     source [file join $dowel::home $part.tcl]
 }
 unset part

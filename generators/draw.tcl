@@ -47,6 +47,25 @@ proc dowel::in_new_cell {name body} {
     load $previous
 }
 
+# Bounding box in um of the paint of one layer in the edit cell
+proc dowel::paint_bbox {layer} {
+    select clear
+    box values -10000um -10000um 10000um 10000um
+    select area $layer
+    set found [llength [lindex [what -list] 0]]
+    set rect [select bbox]
+    select clear
+    box values 0 0 0 0
+    if {!$found} {
+        error "no $layer paint in [cellname list window]"
+    }
+    set result {}
+    foreach value $rect {
+        lappend result [snap [magic::i2u $value]]
+    }
+    return $result
+}
+
 # Places a cell with its origin at x y
 proc dowel::place {cell x y {orientation {}}} {
     getcell $cell {*}$orientation child 0 0 parent [um $x] [um $y]

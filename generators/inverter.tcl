@@ -110,7 +110,8 @@ proc dowel::inverter_plan {params} {
     set shapes {}
 
     # wells and taps
-    lappend shapes [list nwell 0 [snap [expr {$n_top + $well_gap}]] $width $height]
+    set well [list 0 [snap [expr {$n_top + $well_gap}]] $width $height]
+    lappend shapes [list nwell {*}$well]
     foreach {y diff cont} [list $vss_y psd psc $vdd_y nsd nsc] {
         set x0 $margin
         set x1 [expr {$width - $margin}]
@@ -170,7 +171,7 @@ proc dowel::inverter_plan {params} {
     }
 
     return [dict create width $width height $height pitch $pitch gap $gap \
-        contacts $contacts gates $gates devices $devices \
+        contacts $contacts gates $gates well [snap_rect $well] devices $devices \
         shapes [snap_shapes $shapes] pins $pins]
 }
 

@@ -34,6 +34,10 @@ namespace eval dowel {
         m2_spacing             0.14
         m3_spacing             0.30
         m4_spacing             0.30
+        m3_wide_spacing        0.40
+        m4_wide_spacing        0.40
+        capm_spacing           0.84
+        capm_m3_spacing        1.34
         m1_area                0.083
         m2_area                0.0676
         m3_area                0.24
@@ -41,6 +45,8 @@ namespace eval dowel {
         via1_size              0.26
         via2_size              0.28
         via3_size              0.32
+        via4_size              1.18
+        via4_m5_surround       0.12
         via_metal_extra        0.05
         rail_width             0.48
         box_max                10000.0

@@ -190,6 +190,12 @@ test inverter-plan-7 {every shape is on the grid} {
     set off
 } {}
 
+# Well from the n row top 1.505 plus the n-diffusion spacing 0.34
+test inverter-plan-8 {n-well over the p row up to the top} {
+    set plan [dowel::inverter_plan [dowel::inverter_check [inverter_options {}]]]
+    dict get $plan well
+} {0.0 1.845 1.93 4.605}
+
 # ------------------------------------------------------------
 #  Drawing
 # ------------------------------------------------------------

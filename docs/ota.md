@@ -2,11 +2,18 @@
 
 ## 1 Design
 
-The OTA is the fully differential amplifier of the Kitami paper on an active RC polyphase filter (Section 5), built only from CMOS inverters. Two input inverters drive the internal nodes xp and xn, and two crossed output inverters drive outn from xp and outp from xn. Two inverting stages with crossed outputs make the OTA invert differentially, so outp moves in antiphase with inp, and feedback in a filter runs from outp to inp and from outn to inn.
+The OTA is the fully differential amplifier of the Kitami paper on an active RC polyphase filter (Section 5), built only from CMOS inverters. The input inverters (group A) drive the internal nodes xp and xn, and the crossed output inverters (group C) drive outn from xp and outp from xn. Two inverting stages with crossed outputs make the OTA invert differentially, so outp moves in antiphase with inp, and feedback in a filter runs from outp to inp and from outn to inn.
 
-Six averaging inverters sense the common mode. Two of them average the inputs into cmi, which a diode-connected inverter holds, and two average the outputs into cmo, held the same way. The CMFF inverters (the paper's INV2) feed cmi forward into xp and xn, so the input common mode is cancelled at the internal nodes. The CMFB inverters (the paper's INV10) feed cmo back into xp and xn, which closes a negative loop on the output common mode. The CMFF and CMFB paths are each drawn as two inverters, one for each internal node, which makes fourteen inverters in all.
+Six averaging inverters (group B) sense the common mode. Two average the inputs into cmi, which a diode-connected inverter holds, and two average the outputs into cmo, held by a diode-connected inverter of eight units. The CMFF inverters (the paper's INV2) feed cmi forward into xp and xn, and the CMFB inverters (the paper's INV10) feed cmo back. A MiM Miller capacitor from each internal node to the output it drives sets the dominant pole of both the differential and the common-mode loop.
 
-The inverters run near threshold, because Vtn + |Vtp| is close to the 1.8 V supply. Their current therefore changes about fifty-fold between the slow cold corner and the fast hot one (Section 4 gives the figures). The cell has no compensation capacitor.
+Groups A and B, CMFF and CMFB share one unit inverter (nfet 0.84 um, pfet 2.52 um, l 0.5 um) and differ only in count, so they share one trip point, and the output common mode settles at the trip point that the next section's inputs expect. The counts set the two balances of the common-mode paths:
+
+- The input common mode reaches xp through group A (four units) and, inverted twice, through cmi (gain two) and the CMFF (two units). The two cancel, which gives the CMRR.
+- The CMFB has five units against group A's four. Near a rail the CMFB therefore outpulls group A, and the common mode in a section has one operating point. The diode of eight units at cmo keeps the small-signal gain of the common-mode loop near that of the differential loop.
+
+The inverters run near or below threshold, because Vtn + |Vtp| is close to the supply, so their current changes about sixty-fold between ss, 1.71 V, -40 C and ff, 1.89 V, 125 C. The supply current is set by the fast hot corner, and gm, gain and swing by the slow cold one.
+
+Note that the OTA must not be used with its outputs tied straight to its inputs. With unity common-mode feedback from outside, group A's positive common-mode path is as strong as the CMFB, and the operating point is not unique (on the schematic at the typical corner a second one lies at 1.13 V). In a section, or in any network that feeds back half the output common mode or less, it is unique (row `cm_states`, Section 5).
 
 ## 2 Ports
 
@@ -23,50 +30,100 @@ The ports are listed below in the order of the subcircuit line.
 
 ## 3 Devices
 
-Every inverter of this first sizing has the sizes below. The widths are those of one finger, and m is the finger count of each device.
+The devices are listed below with the width of one finger and the finger count m of each device.
 
 | Group | Inverters | nfet w (um) | pfet w (um) | l (um) | m |
 |---|---|---|---|---|---|
-| A, input | inp to xp, inn to xn | 0.84 | 1.68 | 0.35 | 2 |
-| B, input averaging | inp to cmi, inn to cmi, cmi to cmi | 0.84 | 1.68 | 0.35 | 2 |
-| B, output averaging | outp to cmo, outn to cmo, cmo to cmo | 0.84 | 1.68 | 0.35 | 2 |
-| CMFF | cmi to xp, cmi to xn | 0.84 | 1.68 | 0.35 | 2 |
-| CMFB | cmo to xp, cmo to xn | 0.84 | 1.68 | 0.35 | 2 |
-| C, output | xp to outn, xn to outp | 0.84 | 1.68 | 0.35 | 2 |
+| A, input | inp to xp, inn to xn | 0.84 | 2.52 | 0.50 | 4 |
+| B, input averaging | inp to cmi, inn to cmi | 0.84 | 2.52 | 0.50 | 1 |
+| B, input diode | cmi to cmi | 0.84 | 2.52 | 0.50 | 1 |
+| B, output averaging | outp to cmo, outn to cmo | 0.84 | 2.52 | 0.50 | 1 |
+| B, output diode | cmo to cmo | 0.84 | 2.52 | 0.50 | 8 |
+| CMFF | cmi to xp, cmi to xn | 0.84 | 2.52 | 0.50 | 2 |
+| CMFB | cmo to xp, cmo to xn | 0.84 | 2.52 | 0.50 | 5 |
+| C, output | xp to outn, xn to outp | 5.04 | 10.08 | 0.35 | 8 |
 
-The layout (blocks/ota/ota.tcl) places the fourteen inverter cells of the `dowel` package in one row, with the right half mirroring the left so that the xp and xn paths see the same wiring, and rings the row with a p+ substrate tap tied to vss. It measures 317.6 um2 by the LVS figure `ota.area_um2`.
+The Miller capacitors are cap_mim_m3_1 of 15 by 15 um (about 0.49 pF), with the top plate on xp or xn and the bottom plate (metal3) on the output, which has the low impedance. Group C is drawn as eight wide fingers rather than 48 narrow ones, because the narrow fingers gave 9299 extracted resistors and a swing bench of about nine minutes a corner. The wide fingers cost 2 to 6 degrees of phase margin in the schematic runs.
 
-## 4 Figures
+The layout (blocks/ota/ota.tcl) places the unit inverter cells of the `dowel` package in one row, mirrored about the centre line so that the xp and xn paths see the same wiring, with the cmo diode split over both halves and the cmi diode on the axis. The two group C cells sit at the row ends on rails of their own, and the two capacitors sit above the bus tracks on either side of the centre line. A p+ tap ring tied to vss encloses the cell.
 
-The table below holds the figures of the first whole run on the extracted netlist with resistance and capacitance (`signoff run signoff/ota.toml -j 3 --out build/signoff/lead`, on the tree of the first commit). The limits are those of the specification. gm, swing and phase margin have no bench yet.
+The supply is split into three branches (group C, the first stage of groups A, CMFF and CMFB, and the averaging inverters) that meet only at the vdd and vss labels on the centre line. Group C's return current therefore does not flow through the rails of the first stage. With shared rails, the first extracted layout showed twice the schematic's gm at the typical corner (173.8 against 94.6 mS) through that feedback. The CMFB gates take cmo from a track of their own for the same reason.
 
-| Corner | gain (dB) | idd (mA) | cmrr (dB) | startup (mV) |
-|---|---|---|---|---|
-| limit | at least 40 | at most 2.5 | at least 50 | at most 50 |
-| typical | 61.19 | 0.1145 | 65.47 | 0.0005 |
-| tt_1v71_m40 | 64.43 | 0.01457 | 57.04 | 91.93 |
-| tt_1v71_125 | 58.59 | 0.1922 | 63.78 | 0.0003 |
-| tt_1v89_m40 | 62.62 | 0.07887 | 66.18 | 0.0004 |
-| tt_1v89_125 | 56.10 | 0.3709 | 62.15 | 0.0004 |
-| ss_1v71_m40 | 64.96 | 0.008563 | 53.00 | 115.0 |
-| ss_1v71_125 | 59.78 | 0.1490 | 64.23 | 0.0003 |
-| ss_1v89_m40 | 63.94 | 0.05238 | 65.34 | 80.22 |
-| ss_1v89_125 | 57.26 | 0.3018 | 63.04 | 0.0002 |
-| ff_1v71_m40 | 63.75 | 0.02421 | 60.54 | 74.63 |
-| ff_1v71_125 | 57.43 | 0.2443 | 63.11 | 0.0001 |
-| ff_1v89_m40 | 61.30 | 0.1147 | 66.15 | 0.0001 |
-| ff_1v89_125 | 54.98 | 0.4513 | 61.22 | 0.0004 |
+The cell measures 51.71 by 27.96 um over the tap ring, and 1465.8 um2 by the LVS figure `ota.area_um2`. The extracted netlist holds 104 devices, 3637 resistors and 243 fF of wiring capacitance. Metal1 to metal5 are used.
 
-Gain, supply current and CMRR hold at all 13 corners. The startup row misses at four cold corners, where the outputs are still 75 to 115 mV from their quiescent level 20 us after the supply ramp. The run does not show whether this is slow recovery at a few microamperes of inverter current or a second stable state, and the row stands open in signoff/pending.
+## 4 Sizing
 
-The same run sampled device mismatch ten times at the typical corner with fixed seeds. The gain ranged from 60.80 to 61.45 dB and the supply current from 0.112 to 0.118 mA, while the CMRR ranged from 49.74 to 67.91 dB, so one sample misses its 50 dB limit and the row stands open.
+The first sizing (every inverter 0.84/1.68 um, l 0.35 um, m 2, commit 29fe71a) gave 0.34 mS at ss_1v71_m40 and had no compensation. The sizes above were reached in the steps below. Each step was run on the schematic at three to thirteen corners with exploratory decks kept outside the repository, before the benches of signoff/ota.toml were final, and the figures are those of the worst corner run.
 
-The phase of the differential gain at 1 kHz must lie within 10 degrees of 180, or `ota_ac` prints no gain, so an OTA that does not invert differentially fails the gain row.
+| Step | Change | Result |
+|---|---|---|
+| 1 | group C eight times wider, no Miller capacitor | gm 2.7 mS and 2 degrees of margin in section 1's loop at ss_1v71_m40 |
+| 2 | unit l 0.5 um, group A four units, CMFB one unit, 20 by 20 um Miller capacitor | margins of 51 degrees or more, but THD of 2.4 % at 2 Vpp at ss_1v71_m40 |
+| 3 | group C 32 units, 14 by 14 um capacitor | THD of 0.48 % at 2 Vpp, but two sign changes of the common-mode drive in section 1's network at every corner, and the supply-ramp transient latched near vdd at ff_1v89_m40 |
+| 4 | pfet of the unit 2.52 um, CMFB five units, cmo diode eight units, group C 48 narrow units | every row met on the schematic, but 9299 extracted resistors |
+| 5 | group C as eight wide fingers, supply in three branches | every row met after extraction (Section 5) |
 
-## 5 Run time
+Group A at two units with a two-unit CMFB and a four-unit cmo diode gave a single operating point as well, but a THD of 1.9 % at 2 Vpp at ss_1v71_m40, because section 1's differential loop crosses unity at only 2.7 MHz there.
 
-The whole sign-off run of this configuration took 2 min 21 s on three cores of an eight-core machine, of which the 11 spec items took 140 s. Every bench sets `minutes` to 2. The time of the CI run is recorded in Section 6.
+## 5 Figures
 
-## 6 CI
+The table below holds every row at every corner from `signoff run signoff/ota.toml -v` on the working tree of this issue's commit, on the extracted netlist with resistance and capacitance. The verdict was SIGNOFF PASS. Every binding row holds at all 13 corners, and so does the stretch row `phase_margin`.
 
-`.ci/run` on a clean clone of commit 571b47d, with an empty HOME and CI=true, ended green in 1 min 35 s on an eight-core machine of this kind (`make test` 79 s, the venv install the rest). The final line was `tests: 164 passed, 0 failed`, from 163 unit cases and the `signoff run signoff/ota.toml` verdict SIGNOFF OPEN. A two-core CI machine has not run it yet, and the spec items, which took 77 s here on eight cores, are expected to take about three to four times as long there.
+| Corner | gain (dB) | gm (mS) | idd (mA) | cmrr (dB) | swing (Vpp) | margin (deg) | startup (mV) | states |
+|---|---|---|---|---|---|---|---|---|
+| limit | at least 40 | at least 3 | at most 2.5 | at least 50 | at least 2.0 | at least 45 | at most 50 | exactly 1 |
+| typical | 69.89 | 90.70 | 0.4438 | 81.72 | 3.009 | 57.7 | 0.0004 | 1 |
+| tt_1v71_m40 | 71.38 | 18.96 | 0.04563 | 67.93 | 2.504 | 53.9 | 0.0003 | 1 |
+| tt_1v71_125 | 66.23 | 89.09 | 0.7912 | 80.58 | 3.225 | 59.8 | 0.0002 | 1 |
+| tt_1v89_m40 | 71.85 | 87.04 | 0.2847 | 81.87 | 2.970 | 55.8 | 0.0007 | 1 |
+| tt_1v89_125 | 63.65 | 110.23 | 1.578 | 80.59 | 3.679 | 62.4 | 0.0003 | 1 |
+| ss_1v71_m40 | 71.50 | 13.25 | 0.02924 | 63.23 | 2.224 | 60.6 | 0.0005 | 1 |
+| ss_1v71_125 | 67.59 | 85.06 | 0.6447 | 79.52 | 3.248 | 60.3 | 0.0004 | 1 |
+| ss_1v89_m40 | 72.95 | 72.69 | 0.2002 | 78.91 | 3.002 | 56.2 | 0.0004 | 1 |
+| ss_1v89_125 | 65.06 | 109.68 | 1.343 | 80.81 | 3.693 | 63.3 | 0.0001 | 1 |
+| ff_1v71_m40 | 70.86 | 26.45 | 0.07047 | 72.34 | 2.504 | 48.7 | 0.0005 | 1 |
+| ff_1v71_125 | 64.84 | 92.33 | 0.9616 | 81.01 | 3.194 | 58.9 | 0.0004 | 1 |
+| ff_1v89_m40 | 70.63 | 100.62 | 0.395 | 84.30 | 2.938 | 55.5 | 0.0007 | 1 |
+| ff_1v89_125 | 62.24 | 110.32 | 1.842 | 79.71 | 3.654 | 61.0 | 0.0003 | 1 |
+
+The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
+
+The same run sampled device mismatch ten times at the typical corner with fixed seeds. The gain ranged from 69.60 to 70.02 dB, the supply current from 0.441 to 0.451 mA and the CMRR from 54.59 to 84.32 dB, so the three mismatch rows hold.
+
+Every bench holds the OTA's DC point with each input halfway between its output and a diode-connected unit inverter (benches/replica.inc), through 1 Gohm at DC, or through the section's resistors. The source level thus follows the trip point over the corners, as the sections' `vcm` replica will, and the common mode has one operating point.
+
+Figure 1 shows the open-loop differential response at the typical corner from the same run (`ota_ac`, written to ota_ac_bode.txt). Figure 2 shows the THD against the differential output of the eight bisection steps of `ota_thd` at three corners. Both were drawn by `python3 design/plot_ota.py BODE_TXT THD_LOG ... docs` from the run folders of that run.
+
+![Figure 1, open-loop response at the typical corner](ota_bode.png)
+
+![Figure 2, THD at 1 MHz against the differential output](ota_thd.png)
+
+## 6 Checks of the bench figures
+
+The gain row is compared with the hand relation A = gm x Rout at the typical corner, on the extracted netlist. `ota_rout` (differential output resistance, inputs at AC ground, a 1 A test current from outn to outp) gives 34.448 kohm, and `ota_gm` gives 90.70 mS, so gm x Rout is 3125 (69.90 dB) against 69.89 dB from `ota_ac`. The same comparison on the schematic gives 94.58 mS and 32.92 kohm (69.86 dB) against 69.86 dB.
+
+The THD code of `ota_thd` (benches/thd.inc) is run by `make test` on two waveforms of known distortion in tests/cases/thd_known.sp: a sine with 2 % third and 1 % fifth harmonic reads 2.23597 % against 2.23607 %, and a sine clipped at 0.97 of its peak reads 0.99737 % against 0.997609 % from its Fourier series. The loop code of `ota_loop` (benches/loop.inc) is run on an ideal two-pole loop in tests/cases/loop_known.sp and reads 60.525 degrees and 13.2208 MHz against 60.5249 degrees and 13.2209 MHz.
+
+## 7 Planted faults
+
+Two planted faults run in every sign-off of signoff/ota.toml. Each is a patch in tests/faults/ that keeps layout and schematic in agreement, so DRC and LVS still pass with it.
+
+| Fault | Patch | Fails | Figure in the final run |
+|---|---|---|---|
+| no_cmff | removes the CMFF inverters | `cmrr` | -0.15 dB at ss_1v71_m40, 7 corners below 50 dB |
+| weak_cmfb | CMFB from five units to two | `cm_states` | 2 sign changes at every corner |
+
+Without the CMFF, the CMRR falls below 50 dB at seven corners and lies between 50 and 51.8 dB at the other six, so the fault is caught with little room at those six.
+
+## 8 Crossing corners
+
+The crossing corners of the plan were run once on the extracted netlist, outside CI, by `signoff sim signoff/study/ota_crossings.toml BENCH --corner NAME --samples 0` for each bench. Slow and cold (ss_1v71_m40) and fast and hot at low supply (ff_1v71_125) are corners of signoff/ota.toml already. The two passive crossings are defined in signoff/study/ota_crossings.toml, and every row holds there, as the table below shows.
+
+| Corner | Process, supply, temperature, passives | gain (dB) | gm (mS) | idd (mA) | cmrr (dB) | swing (Vpp) | margin (deg) | startup (mV) | states |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_lowpass | ss, 1.71 V, -40 C, low | 71.74 | 13.25 | 0.02924 | 65.19 | 2.450 | 54.7 | 0.0005 | 1 |
+| ff_highpass | ff, 1.89 V, 125 C, high | 62.24 | 110.32 | 1.842 | 79.07 | 3.644 | 64.3 | 0.0003 | 1 |
+
+## 9 Run time
+
+The whole sign-off run of signoff/ota.toml took 2 min 32 s on an eight-core machine (18 min of processor time), of which the spec items took 131 s and the two faults 21 s. The slowest runs were `ota_thd` at 41 s and `ota_startup` at 34 s (both at typical), and every other bench finished within 6 s. `ota_thd` and `ota_startup` set `minutes` to 1.5 and the others to 1.

@@ -27,6 +27,15 @@ proc dowel::put_label {text layer rect {port {}}} {
     }
 }
 
+# Stops a primitive before it draws anything when one of its cells exists
+proc dowel::refuse_existing {caller names} {
+    foreach name $names {
+        if {[cell_exists $name]} {
+            error "$caller: cell $name exists already"
+        }
+    }
+}
+
 # Runs body inside a fresh cell and goes back to the previous edit cell.
 # A failure deletes the half-drawn cell, so nothing is left behind.
 proc dowel::in_new_cell {name body} {

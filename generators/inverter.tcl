@@ -184,11 +184,7 @@ proc dowel::inverter {args} {
     set cell [dict get $params cell]
     set unit ${cell}__unit
 
-    foreach name [list $cell $unit] {
-        if {[cell_exists $name]} {
-            error "dowel::inverter: cell $name exists already"
-        }
-    }
+    refuse_existing dowel::inverter [list $cell $unit]
 
     try {
         draw_inverter $cell $unit $params $plan

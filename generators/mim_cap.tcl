@@ -31,11 +31,7 @@ proc dowel::mim_cap {args} {
     set params [mim_cap_check $args]
     set cell [dict get $params cell]
     set unit ${cell}__unit
-    foreach name [list $cell $unit] {
-        if {[cell_exists $name]} {
-            error "dowel::mim_cap: cell $name exists already"
-        }
-    }
+    refuse_existing dowel::mim_cap [list $cell $unit]
 
     try {
         in_new_cell $unit {

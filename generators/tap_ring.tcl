@@ -134,9 +134,7 @@ proc dowel::tap_ring {args} {
     set params [tap_ring_check $args]
     set plan [tap_ring_plan $params]
     set cell [dict get $params cell]
-    if {[cell_exists $cell]} {
-        error "dowel::tap_ring: cell $cell exists already"
-    }
+    refuse_existing dowel::tap_ring [list $cell]
     in_new_cell $cell {
         paint_shapes [dict get $plan shapes]
     }

@@ -127,3 +127,7 @@ The crossing corners of the plan were run once on the extracted netlist, outside
 ## 9 Run time
 
 The whole sign-off run of signoff/ota.toml took 2 min 32 s on an eight-core machine (18 min of processor time), of which the spec items took 131 s and the two faults 21 s. The slowest runs were `ota_thd` at 41 s and `ota_startup` at 34 s (both at typical), and every other bench finished within 6 s. `ota_thd` and `ota_startup` set `minutes` to 1.5 and the others to 1.
+
+## 10 Design review
+
+The findings of the design review that concern the OTA are answered in the project's review table (docs/review.md) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, case 1 of the second review by the rows `startup` and `cm_states` with the fault `weak_cmfb`, case 3 by the three mismatch rows, R-1 by the row `phase_margin`, and R-3 by the one unit inverter of Section 3. The common-mode loop margin and the loop of section 6 stand open in signoff/pending.

@@ -7,12 +7,14 @@ GENERATORS := $(wildcard generators/*.tcl)
 
 LAYOUTS  := build/gds/ota.gds
 NETLISTS := build/spice/ota.spice
+TABLES   := build/arcpf/sections.csv
 
 .PHONY: all test clean
 
-all: $(LAYOUTS) $(NETLISTS)
+all: $(LAYOUTS) $(NETLISTS) $(TABLES)
 	@echo "layouts:  $(LAYOUTS)"
 	@echo "netlists: $(NETLISTS)"
+	@echo "tables:   $(TABLES)"
 
 # ------------------------------------------------------------
 #  Layouts
@@ -31,6 +33,15 @@ build/gds/ota.gds: blocks/ota/ota.tcl $(GENERATORS)
 build/spice/ota.spice: blocks/ota/ota.spice
 	@mkdir -p build/spice
 	cp $< $@
+
+# ------------------------------------------------------------
+#  Section values
+# ------------------------------------------------------------
+# The committed blocks/arcpf/sections.csv must equal this fresh build,
+# which the sign-off's rebuilt check compares.
+build/arcpf/sections.csv: design/polyphase.py
+	@mkdir -p build/arcpf
+	python3 design/polyphase.py --out $@
 
 # ------------------------------------------------------------
 #  Tests

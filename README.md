@@ -10,8 +10,8 @@ On a fresh machine with the tools below, two commands are needed.
 
 | Command | Does |
 |---|---|
-| `make` | builds every layout (build/gds/) and schematic netlist (build/spice/) from source |
-| `make test` | runs the unit tests, the bench code on known waveforms and loops, `signoff run` on each configuration in signoff/ and the met-rows check, prints signoff/pending, and ends with `tests: N passed, N failed` |
+| `make` | builds every layout (build/gds/), schematic netlist (build/spice/) and the section table (build/arcpf/) from source; `python3` must be the venv's |
+| `make test` | runs the unit tests, the calculator and ideal-cascade tests, the bench code on known waveforms and loops, `signoff run` on each configuration in signoff/ and the met-rows check, prints signoff/pending, and ends with `tests: N passed, N failed` |
 
 `.ci/run` installs the Debian packages and the pinned Python packages that are missing, then calls `make test`.
 
@@ -26,7 +26,7 @@ The project needs the following tools on PATH and the sky130A kit under `$PDK_RO
 | KLayout 0.30 | DRC, through `signoff` |
 | ngspice 45 | simulation |
 | tclsh 8.6 with tcltest | unit tests and the met-rows check |
-| Python 3.11 with matplotlib | datasheet plots (design/) |
+| Python 3.11 with scipy, matplotlib and pytest | the time-constant calculator, its tests and the datasheet plots (design/), in the venv that .ci/run makes |
 | `signoff` | the sign-off command of this machine |
 
 `signoff run signoff/NAME.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which `make test` prints. A row that leaves signoff/pending adds its key to signoff/met, and `make test` fails while a pending row covers a met key.
@@ -39,9 +39,10 @@ The folders follow the data.
 |---|---|
 | generators/ | Tcl package `dowel` (primitives, routing, rule look-up) |
 | blocks/ota/ | OTA schematic and layout script |
+| blocks/arcpf/ | the generated section table sections.csv |
 | benches/ | ngspice decks, one a bench, and their shared include files |
 | checks/ | the project's own checks (met rows) |
-| design/ | plot scripts for the datasheets |
+| design/ | the time-constant calculator (polyphase.py) and the plot scripts for the datasheets |
 | signoff/ | configurations, copies of the locked limits, the open items (pending) and the met rows (met); signoff/study/ holds configurations run by hand, never by CI |
 | tests/ | tcltest files, cases, fixtures and fault patches |
 | docs/ | datasheets and the review table |

@@ -6,9 +6,9 @@ Each finding of the design review of the plan is listed below with the test or r
 
 | Finding | Subject | Covered by |
 |---|---|---|
-| DR-1 | Cp6 fault could never fail image rejection | arrives with the cascade (step 6); the cascade order 6, 1, 2, 3, 4, 5 is written by the calculator (step 3) |
+| DR-1 | Cp6 fault could never fail image rejection | the ideal cascade in the order 6, 1, 2, 3, 4, 5 (benches/cascade_ideal.sp, run by tests/test_cascade_ideal.py in `make test`) gives 36.90 dB nominal, 16.32 dB with one Cp of section 6 doubled and 36.90 dB with all four doubled; the sections.csv column `position` carries the order. The faults on the drawn cascade wait for it (`unbuilt:fault_double_cp6`, `unbuilt:double_cp6_all`) |
 | DR-2 | positive feedback sign hidden from AC | bench `ota_ac` prints `gain_db` only when the phase of the differential gain at 10 Hz lies within 10 degrees of 180, at all 13 corners in `signoff run signoff/ota.toml`. The Miller pole of the resized OTA sits at about 2.4 to 160 kHz, and at 1 kHz the phase of a correct OTA is 157.5 degrees at ss_1v71_m40, so the sign is read below the pole; the 1 kHz phase is still printed as `phase_deg` |
-| DR-3 | Table 1 comparison too tight | arrives with the calculator (step 3) |
+| DR-3 | Table 1 comparison too tight | tests/test_polyphase.py compares every entry of Table 1 and Table 2, epsilon, As and Ap to one unit in the last printed digit, with cases just inside and just past one unit; the fault `k_for_m` fails it in every `signoff run signoff/arcpf.toml` |
 | DR-4 | centroid rules rejected the arrays | arrives with the MiM and resistor arrays and the centroid check (step 4) |
 | DR-5 | transistor-level search broke the CI budget | every bench of signoff/ota.toml sets `minutes` to about twice its measured run on the extracted netlist, and the run times are recorded in the OTA datasheet. Group C is drawn as 8 wide fingers a side instead of 48 narrow ones, because the narrow fingers gave 9299 extracted resistors and a `ota_thd` run of about 9 minutes a corner |
 | DR-6 | one missed corner hides every IRR fault | arrives with the cascade faults (step 6) |

@@ -1,0 +1,89 @@
+.. ============================================================
+..  design_review.rst   findings of the plan's design reviews
+.. ============================================================
+
+Design review table
+===================
+
+Every finding of the three reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 8 34 34
+
+   * - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - DR-1. Doubling one Cp of section 6 could never fail image rejection with the cascade in the order 1 to 6.
+     - high
+     - The cascade runs in the order 6, 1, 2, 3, 4, 5. The fault doubles one Cp, and the all-four reading is an own case.
+     - benches/cascade_ideal.sp, run by tests/test_cascade_ideal.py in ``make test``: 36.90 dB nominal, 16.32 dB with one Cp doubled, 36.90 dB with all four. The faults on the drawn cascade wait under ``unbuilt:fault_double_cp6`` and ``unbuilt:double_cp6_all``.
+   * - DR-2. Feedback to the opposite input was positive, and AC analysis at the metastable point hid it.
+     - high
+     - Feedback runs from outp to inp and from outn to inn. ``ota_ac`` prints the gain only when the differential phase lies within 10 degrees of 180, read at 10 Hz because the Miller pole of the OTA lies at 2.4 to 160 kHz.
+     - ``ota_ac`` at 13 corners in ``signoff run signoff/ota.toml``. The cascade transient waits under ``unbuilt:cascade_startup``.
+   * - DR-3. A comparison to half a unit failed a correct calculator, because the paper truncates some entries.
+     - medium
+     - Every entry is held to one unit in its last printed digit.
+     - tests/test_polyphase.py, with cases just inside and just past one unit. The fault ``k_for_m`` fails it in ``signoff run signoff/arcpf.toml``.
+   * - DR-4. The centroid rules rejected the DAC's single units, the dummies and odd resistor counts.
+     - medium
+     - Dummies are known by their tie net, bit 0 and the terminating unit are judged as one pair, and resistor units are 5 kohm.
+     - Waits under ``unbuilt:check_centroid``, ``unbuilt:centroid_map`` and ``unbuilt:resistor_string``.
+   * - DR-5. The transistor-level carry search and ``ota_thd`` broke the CI budget.
+     - low
+     - The budget is built from run counts and every bench sets ``minutes``. Group C of the OTA is drawn as eight wide fingers, because 48 narrow ones made ``ota_thd`` take about nine minutes a corner on the extracted netlist.
+     - The OTA run times in doc/ota.md, Section 9 (``ota_thd`` 41 s, ``ota_startup`` 34 s, whole run 2 min 32 s on eight cores). The carry bench waits under ``unbuilt:carry``.
+   * - DR-6. One missed corner of ``irr_band`` would make every IRR fault fail without its fault.
+     - medium
+     - The IRR faults aim at ``irr_full``, judged at the typical corner only.
+     - Waits under ``unbuilt:fault_double_cp6``, ``unbuilt:fault_swap_iq`` and ``unbuilt:fault_short_segment_irr``.
+   * - DR-7. A met row could be listed in signoff/pending again, and the locked wildcards would accept it.
+     - high
+     - signoff/met holds every met key, and a check fails when a pending row covers a met key or lies under one.
+     - checks/met_rows.tcl, run by ``make test``, with tests/met_rows.test (a re-added row, wildcards, a narrower row, missing and garbled files).
+   * - DR-8. Two arrays with full dummy rings exceeded the area rows of sections 3 to 6.
+     - medium
+     - One array a section holds all eight capacitors with a narrow capm dummy strip, and each area budget is written before the section is drawn.
+     - Waits under ``unbuilt:mim_array`` and ``unbuilt:arcpf_s1`` to ``unbuilt:arcpf_s6``.
+   * - S-1. A common-mode latch at power-up passes ``.op``, a differential kick and every IRR row.
+     - high
+     - The OTA ramps vdd from 0 V with no operating point, kicks the common mode both ways and needs every output within 50 mV after 20 us. A DC sweep counts the common-mode operating points of section 1's network.
+     - Rows ``startup`` (``ota_startup``) and ``cm_states`` (``ota_cmdc``) at 13 corners, with the fault ``weak_cmfb`` that fails ``cm_states``. The cascade version waits under ``unbuilt:cascade_startup``.
+   * - S-2. Interpolating the top-plate residue across its jump hides a late decision.
+     - high
+     - Each carry transition is bisected on output codes, and a transition outside its window fails.
+     - Waits under ``unbuilt:carry``.
+   * - S-3. No SAR or OTA figure was run with mismatch.
+     - high
+     - The OTA has fixed-seed mismatch rows, and the DAC gets its own mismatch bench through the conversion loop.
+     - Rows ``gain_mismatch``, ``idd_mismatch`` and ``cmrr_mismatch`` (ten samples at typical) in signoff/ota.toml. The DAC bench waits under ``unbuilt:dac_mismatch``.
+   * - S-4. The converter could not sample its input, because an inverter ties a plate only to a rail and a plain transmission gate is nearly off at ss, 1.71 V, -40 C.
+     - high
+     - The primitive ``dowel::sample_switch`` with a boosted gate carries every input of the carry bench.
+     - Waits under ``unbuilt:sar_sampling_switch``.
+   * - S-5. The filter's input level followed the trip point only in the bench.
+     - high
+     - Each section carries a replica inverter on a ``vcm`` port, and the cascade sources follow the extracted port. The OTA benches already take their source level from a replica of the unit inverter (benches/replica.inc).
+     - Waits under ``unbuilt:vcm_replica``.
+   * - S-6. The 5 pF loads sat on section 6, an internal node, instead of the last section's outputs.
+     - high
+     - The loads go on section 5's outputs only, in the AC and transient runs.
+     - Waits under ``unbuilt:cascade``.
+   * - R-1. Current moved into group C lowers the internal-node pole and the section loop's margin.
+     - high
+     - A MiM Miller capacitor from each internal node to its output sets the dominant pole, and group C carries most of the current. The OTA is sized in the loops of sections 1 and 6.
+     - The stretch row ``phase_margin`` (``ota_loop``, section 1's network) at 13 corners, worst 48.7 degrees at ff_1v71_m40. The binding loop rows wait under ``unbuilt:ota_section_loops`` and ``unbuilt:ota_cmloop``.
+   * - R-2. An absolute carry window missed transitions moved by the gain error of the parasitics outside the DAC.
+     - medium
+     - The prediction reads the extracted converter's top-plate node, the first transition is bisected over 4 LSB, and the others are centred on it.
+     - Waits under ``unbuilt:carry``.
+   * - R-3. Replica and common-mode inverters of different L have trip points up to 100 mV apart.
+     - medium
+     - Groups A and B, CMFF, CMFB and the replica share one unit inverter and differ only in count.
+     - blocks/ota/ota.spice and blocks/ota/ota.tcl (nfet 0.84, pfet 2.52, l 0.5 um), held together by LVS in ``signoff run signoff/ota.toml``. The section replica waits under ``unbuilt:vcm_replica``.
+   * - R-4. A power-up transient before every AC run broke the arcpf budget.
+     - low
+     - The power-up transient is a bench of its own at the 13 corners, and the AC bench carries the samples and faults.
+     - Waits under ``unbuilt:cascade_startup``.

@@ -45,6 +45,6 @@ The folders follow the data.
 | design/ | the time-constant calculator (polyphase.py) and the plot scripts for the datasheets |
 | signoff/ | configurations, copies of the locked limits, the open items (pending) and the met rows (met); signoff/study/ holds configurations run by hand, never by CI |
 | tests/ | tcltest files, cases, fixtures and fault patches |
-| docs/ | datasheets and the review table |
+| doc/ | datasheets, their figures and the design review table (design_review.rst) |
 
 The locked specification is copied into signoff/ with `rsync -rl --exclude pending ../shared/lock/ .` and never edited.

@@ -39,7 +39,7 @@ The three cases of the design review's first finding gave the figures below, fro
 
 Doubling one Cp of section 6 unbalances I and Q at the cascade's input and costs about 20 dB of image rejection. Doubling all four moves the pole of every path alike, so the ratio of the two sequences is unchanged and only the passband tilts, by 0.76 dB. That case is the other reading of the specification's Cp6 fault and becomes the own case `double_cp6_all` once the cascade is drawn.
 
-Figure 1 shows the wanted and image responses of the nominal ideal cascade, drawn by `python3 design/plot_arcpf.py cascade_ideal_nominal.txt docs/arcpf_ideal.png` from the file that the deck writes.
+Figure 1 shows the wanted and image responses of the nominal ideal cascade, drawn by `python3 design/plot_arcpf.py cascade_ideal_nominal.txt doc/arcpf_ideal.png` from the file that the deck writes.
 
 ![Figure 1, ideal cascade, wanted and image sequence](arcpf_ideal.png)
 

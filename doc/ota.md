@@ -92,7 +92,7 @@ The same run sampled device mismatch ten times at the typical corner with fixed 
 
 Every bench holds the OTA's DC point with each input halfway between its output and a diode-connected unit inverter (benches/replica.inc), through 1 Gohm at DC, or through the section's resistors. The source level thus follows the trip point over the corners, as the sections' `vcm` replica will, and the common mode has one operating point.
 
-Figure 1 shows the open-loop differential response at the typical corner from the same run (`ota_ac`, written to ota_ac_bode.txt). Figure 2 shows the THD against the differential output of the eight bisection steps of `ota_thd` at three corners. Both were drawn by `python3 design/plot_ota.py BODE_TXT THD_LOG ... docs` from the run folders of that run.
+Figure 1 shows the open-loop differential response at the typical corner from the same run (`ota_ac`, written to ota_ac_bode.txt). Figure 2 shows the THD against the differential output of the eight bisection steps of `ota_thd` at three corners. Both were drawn by `python3 design/plot_ota.py BODE_TXT THD_LOG ... doc` from the run folders of that run.
 
 ![Figure 1, open-loop response at the typical corner](ota_bode.png)
 
@@ -130,4 +130,4 @@ The whole sign-off run of signoff/ota.toml took 2 min 32 s on an eight-core mach
 
 ## 10 Design review
 
-The findings of the design review that concern the OTA are answered in the project's review table (docs/review.md) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, case 1 of the second review by the rows `startup` and `cm_states` with the fault `weak_cmfb`, case 3 by the three mismatch rows, R-1 by the row `phase_margin`, and R-3 by the one unit inverter of Section 3. The common-mode loop margin and the loop of section 6 stand open in signoff/pending.
+The findings of the design review that concern the OTA are answered in the project's review table (doc/design_review.rst) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, S-1 by the rows `startup` and `cm_states` with the fault `weak_cmfb`, S-3 by the three mismatch rows, R-1 by the row `phase_margin`, and R-3 by the one unit inverter of Section 3. The common-mode loop margin and the loop of section 6 stand open in signoff/pending.

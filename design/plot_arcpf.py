@@ -17,19 +17,11 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from wrdata import read_pairs  # noqa: E402
+
 
 def read_response(path):
-    frequency, wanted, image = [], [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if len(fields) != 4:
-                raise ValueError(f"{path}:{number}: expected 4 columns, got {len(fields)}")
-            frequency.append(float(fields[0]))
-            wanted.append(float(fields[1]))
-            image.append(float(fields[3]))
-    if not frequency:
-        raise ValueError(f"{path}: no data")
+    frequency, (wanted, image) = read_pairs(path)
     return frequency, wanted, image
 
 

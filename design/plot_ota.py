@@ -19,21 +19,13 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
+from wrdata import read_pairs  # noqa: E402
+
 STEP = re.compile(r"^ota_thd: input (\S+) V peak, output (\S+) Vpp, THD (\S+) %$")
 
 
 def read_bode(path):
-    frequency, gain, phase = [], [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if len(fields) != 4:
-                raise ValueError(f"{path}:{number}: expected 4 columns, got {len(fields)}")
-            frequency.append(float(fields[0]))
-            gain.append(float(fields[1]))
-            phase.append(float(fields[3]))
-    if not frequency:
-        raise ValueError(f"{path}: no data")
+    frequency, (gain, phase) = read_pairs(path)
     return frequency, gain, phase
 
 

@@ -26,6 +26,12 @@ Rsn vs inn 1e9
 op
 let idd = -i(Vdd) * 1e3
 echo "idd_ma = $&idd"
+
+* trip point of the unit inverter and the output common mode
+let trip_v   = v(trip)
+let out_cm_v = (v(outp) + v(outn)) / 2
+echo "trip_v = $&trip_v"
+echo "out_cm_v = $&out_cm_v"
 .endc
 
 .end

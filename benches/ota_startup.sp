@@ -36,7 +36,7 @@ let qn = v(outn)
 set qpv = $&qp
 set qnv = $&qn
 
-tran 5n 22u uic
+tran 1n 22u 0 1n uic
 let devp = abs(v(outp) - $qpv)
 let devn = abs(v(outn) - $qnv)
 let dev = (devp + devn + abs(devp - devn)) / 2

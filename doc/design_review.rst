@@ -34,7 +34,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-5. The transistor-level carry search and ``ota_thd`` broke the CI budget.
      - low
      - The budget is built from run counts and every bench sets ``minutes``. Group C of the OTA is drawn as eight wide fingers, because 48 narrow ones made ``ota_thd`` take about nine minutes a corner on the extracted netlist.
-     - The OTA run times in doc/ota.md, Section 9 (``ota_thd`` 41 s, ``ota_startup`` 34 s, whole run 2 min 32 s on eight cores). The carry bench waits under ``unbuilt:carry``.
+     - The OTA run times in doc/ota.md, Section 9 (``ota_startup`` 146 s at a 1 ns step, ``ota_thd`` 48 s, whole run 14 min 44 s on eight cores). The carry bench waits under ``unbuilt:carry``.
    * - DR-6. One missed corner of ``irr_band`` would make every IRR fault fail without its fault.
      - medium
      - The IRR faults aim at ``irr_full``, judged at the typical corner only.
@@ -50,7 +50,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - S-1. A common-mode latch at power-up passes ``.op``, a differential kick and every IRR row.
      - high
      - The OTA ramps vdd from 0 V with no operating point, kicks the common mode both ways and needs every output within 50 mV after 20 us. A DC sweep counts the common-mode operating points of section 1's network.
-     - Rows ``startup`` (``ota_startup``) and ``cm_states`` (``ota_cmdc``) at 13 corners, with the fault ``weak_cmfb`` that fails ``cm_states``. The cascade version waits under ``unbuilt:cascade_startup``.
+     - Rows ``startup`` (``ota_startup``, 1 ns step) and ``cm_states`` (``ota_cmdc``) at 13 corners, with the fault ``weak_cmfb`` that fails ``cm_states`` and the case ``cm_limit_cycle`` (the first sizing) that fails ``startup``. The cascade version waits under ``unbuilt:cascade_startup``.
    * - S-2. Interpolating the top-plate residue across its jump hides a late decision.
      - high
      - Each carry transition is bisected on output codes, and a transition outside its window fails.
@@ -74,7 +74,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - R-1. Current moved into group C lowers the internal-node pole and the section loop's margin.
      - high
      - A MiM Miller capacitor from each internal node to its output sets the dominant pole, and group C carries most of the current. The OTA is sized in the loops of sections 1 and 6.
-     - The stretch row ``phase_margin`` (``ota_loop``, section 1's network) at 13 corners, worst 48.7 degrees at ff_1v71_m40. The binding loop rows wait under ``unbuilt:ota_section_loops`` and ``unbuilt:ota_cmloop``.
+     - The own binding rows ``loop_s1`` and ``loop_s6`` (closed loops of sections 1 and 6 with the next section as load, worst 66.5 and 52.0 degrees) and the stretch row ``phase_margin`` (worst 48.7 degrees at ff_1v71_m40), all at 13 corners. The common-mode loop row waits under ``unbuilt:ota_cmloop``.
    * - R-2. An absolute carry window missed transitions moved by the gain error of the parasitics outside the DAC.
      - medium
      - The prediction reads the extracted converter's top-plate node, the first transition is bisected over 4 LSB, and the others are centred on it.

@@ -1,0 +1,52 @@
+ota_loop_s1   differential loop margin in the closed loop of section 1
+* ============================================================
+*  ota_loop_s1.sp   OTA loop margin, section 1 with its load
+* ============================================================
+
+.include $ROOT/build/arcpf/sections.param
+
+Vdd vdd 0 {vdd}
+Xdut inp inn outp outn vdd 0 ota
+
+* feedback Rp and Cp of section 1, broken at the OTA inputs
+Rpp outp fbp {rz1}
+Cpp outp fbp {cp1}
+Rpn outn fbn {rz1}
+Cpn outn fbn {cp1}
+Vbp inp fbp dc 0 ac 0
+Vbn inn fbn dc 0 ac 0
+Ibp 0 inp dc 0 ac 0
+Ibn 0 inn dc 0 ac 0
+
+* input network Rz and Cz of section 1 to the driving stage
+Rzp inp vs {rz1}
+Czp inp vs {cz1}
+Rzn inn vs {rz1}
+Czn inn vs {cz1}
+
+* source level at the trip point of the unit inverter
+.include $ROOT/benches/replica.inc
+Xtrip trip vdd 0 trip_replica
+Es vs 0 trip 0 1
+
+* load, the input network of section 2, whose inputs are virtual grounds
+Rlp outp vs {rz2}
+Clp outp vs {cz2}
+Rln outn vs {rz2}
+Cln outn vs {cz2}
+
+.control
+set loop_sign = -1
+.include $ROOT/benches/loop.inc
+
+if loop_ok
+  let pm_deg  = loop_pm
+  let ugf_mhz = loop_ugf / 1e6
+  echo "pm_deg = $&pm_deg"
+  echo "ugf_mhz = $&ugf_mhz"
+else
+  echo "ota_loop_s1: $&loop_count unity crossings, low-frequency phase $&loop_phase_low deg, no margin figure"
+end
+.endc
+
+.end

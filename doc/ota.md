@@ -65,9 +65,15 @@ The first sizing (every inverter 0.84/1.68 um, l 0.35 um, m 2, commit 29fe71a) g
 
 Group A at two units with a two-unit CMFB and a four-unit cmo diode gave a single operating point as well, but a THD of 1.9 % at 2 Vpp at ss_1v71_m40, because section 1's differential loop crosses unity at only 2.7 MHz there.
 
+### 4.1 Common-mode loop
+
+The first sizing powered up into a common-mode oscillation at the cold corners. Its common-mode loop runs from the outputs through the output averaging inverters into cmo, through the CMFB inverters into xp and xn, and through group C back to the outputs, which is three inversions and so negative feedback. Broken between cmo and the CMFB gates in section 1's network (exploratory schematic decks), that loop had 11.7 dB of gain at low frequency, crossed unity at 21 MHz and kept 20 degrees of margin at ss_1v71_m40. No capacitor set a dominant pole, so the poles at cmo, at xp and at the outputs shared the loop. On its extracted layout with the present `ota_startup` bench, the first sizing oscillates at about 53 MHz, with 160 mV peak to peak on both outputs together and under 0.2 mV between them. The case `cm_limit_cycle` (Section 7) keeps that sizing, so the bench must go on failing it.
+
+The Miller capacitors now set the dominant pole of the common-mode loop as well, and the eight-unit cmo diode keeps that loop's gain near the differential loop's. The same exploratory break gave 48 degrees or more at all 13 corners in the networks of sections 1 and 6 for the present sizing on the schematic. No bench of signoff/ota.toml measures it, because the loop closes through cmo inside the cell, where the extracted netlist offers no place to break it. The startup row holds at every corner with a 1 ns step, and one run of the same bench lengthened to 200 us at ss_1v71_m40 (1 ns step, outside CI) ended 0.0001 mV from the quiescent level over its last 2 us.
+
 ## 5 Figures
 
-The table below holds every row at every corner from `signoff run signoff/ota.toml -v` on the working tree of this issue's commit, on the extracted netlist with resistance and capacitance. The verdict was SIGNOFF PASS. Every binding row holds at all 13 corners, and so does the stretch row `phase_margin`.
+The table below holds every row at every corner from `signoff run signoff/ota.toml -v` on the working tree of the commit that added the section loop rows, on the extracted netlist with resistance and capacitance. The verdict was SIGNOFF PASS. Every binding row holds at all 13 corners, and so does the stretch row `phase_margin`.
 
 | Corner | gain (dB) | gm (mS) | idd (mA) | cmrr (dB) | swing (Vpp) | margin (deg) | startup (mV) | states |
 |---|---|---|---|---|---|---|---|---|
@@ -75,20 +81,41 @@ The table below holds every row at every corner from `signoff run signoff/ota.to
 | typical | 69.89 | 90.70 | 0.4438 | 81.72 | 3.009 | 57.7 | 0.0004 | 1 |
 | tt_1v71_m40 | 71.38 | 18.96 | 0.04563 | 67.93 | 2.504 | 53.9 | 0.0003 | 1 |
 | tt_1v71_125 | 66.23 | 89.09 | 0.7912 | 80.58 | 3.225 | 59.8 | 0.0002 | 1 |
-| tt_1v89_m40 | 71.85 | 87.04 | 0.2847 | 81.87 | 2.970 | 55.8 | 0.0007 | 1 |
+| tt_1v89_m40 | 71.85 | 87.04 | 0.2847 | 81.87 | 2.970 | 55.8 | 0.0005 | 1 |
 | tt_1v89_125 | 63.65 | 110.23 | 1.578 | 80.59 | 3.679 | 62.4 | 0.0003 | 1 |
 | ss_1v71_m40 | 71.50 | 13.25 | 0.02924 | 63.23 | 2.224 | 60.6 | 0.0005 | 1 |
-| ss_1v71_125 | 67.59 | 85.06 | 0.6447 | 79.52 | 3.248 | 60.3 | 0.0004 | 1 |
+| ss_1v71_125 | 67.59 | 85.06 | 0.6447 | 79.52 | 3.248 | 60.3 | 0.0003 | 1 |
 | ss_1v89_m40 | 72.95 | 72.69 | 0.2002 | 78.91 | 3.002 | 56.2 | 0.0004 | 1 |
 | ss_1v89_125 | 65.06 | 109.68 | 1.343 | 80.81 | 3.693 | 63.3 | 0.0001 | 1 |
 | ff_1v71_m40 | 70.86 | 26.45 | 0.07047 | 72.34 | 2.504 | 48.7 | 0.0005 | 1 |
 | ff_1v71_125 | 64.84 | 92.33 | 0.9616 | 81.01 | 3.194 | 58.9 | 0.0004 | 1 |
-| ff_1v89_m40 | 70.63 | 100.62 | 0.395 | 84.30 | 2.938 | 55.5 | 0.0007 | 1 |
+| ff_1v89_m40 | 70.63 | 100.62 | 0.395 | 84.30 | 2.938 | 55.5 | 0.0002 | 1 |
 | ff_1v89_125 | 62.24 | 110.32 | 1.842 | 79.71 | 3.654 | 61.0 | 0.0003 | 1 |
 
-The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
+The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`, 1 ns step) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
 
 The same run sampled device mismatch ten times at the typical corner with fixed seeds. The gain ranged from 69.60 to 70.02 dB, the supply current from 0.441 to 0.451 mA and the CMRR from 54.59 to 84.32 dB, so the three mismatch rows hold.
+
+The own rows `loop_s1` and `loop_s6` hold the differential loop margin in the closed loops of sections 1 and 6 (benches `ota_loop_s1` and `ota_loop_s6`), with each section's Rz, Cz, Rp and Cp read from blocks/arcpf/sections.csv and the next section's input network as load. The table below gives them with the trip point of the unit inverter (the replica in `ota_op`) and the output common mode in the same run.
+
+| Corner | loop_s1 (deg) | loop_s6 (deg) | trip point (V) | output common mode (V) |
+|---|---|---|---|---|
+| limit | at least 45 | at least 45 | | |
+| typical | 71.4 | 57.1 | 0.7399 | 0.7390 |
+| tt_1v71_m40 | 70.2 | 60.6 | 0.6613 | 0.6609 |
+| tt_1v71_125 | 72.9 | 57.5 | 0.7549 | 0.7532 |
+| tt_1v89_m40 | 70.2 | 56.3 | 0.7480 | 0.7473 |
+| tt_1v89_125 | 75.2 | 56.4 | 0.8422 | 0.8395 |
+| ss_1v71_m40 | 75.3 | 66.0 | 0.6662 | 0.6656 |
+| ss_1v71_125 | 72.0 | 61.2 | 0.7596 | 0.7577 |
+| ss_1v89_m40 | 69.2 | 60.5 | 0.7527 | 0.7518 |
+| ss_1v89_125 | 74.6 | 60.1 | 0.8472 | 0.8443 |
+| ff_1v71_m40 | 66.5 | 55.2 | 0.6567 | 0.6566 |
+| ff_1v71_125 | 73.6 | 53.6 | 0.7504 | 0.7490 |
+| ff_1v89_m40 | 71.5 | 52.0 | 0.7432 | 0.7428 |
+| ff_1v89_125 | 75.5 | 52.5 | 0.8374 | 0.8349 |
+
+The output common mode sits within 3 mV of the trip point at every corner, so the next section's inputs, held at the same trip point, see the level they expect.
 
 Every bench holds the OTA's DC point with each input halfway between its output and a diode-connected unit inverter (benches/replica.inc), through 1 Gohm at DC, or through the section's resistors. The source level thus follows the trip point over the corners, as the sections' `vcm` replica will, and the common mode has one operating point.
 
@@ -106,28 +133,29 @@ The THD code of `ota_thd` (benches/thd.inc) is run by `make test` on two wavefor
 
 ## 7 Planted faults
 
-Two planted faults run in every sign-off of signoff/ota.toml. Each is a patch in tests/faults/ that keeps layout and schematic in agreement, so DRC and LVS still pass with it.
+Three planted faults run in every sign-off of signoff/ota.toml. Each is a patch that keeps layout and schematic in agreement, so DRC and LVS still pass with it.
 
 | Fault | Patch | Fails | Figure in the final run |
 |---|---|---|---|
-| no_cmff | removes the CMFF inverters | `cmrr` | -0.15 dB at ss_1v71_m40, 7 corners below 50 dB |
-| weak_cmfb | CMFB from five units to two | `cm_states` | 2 sign changes at every corner |
+| no_cmff | removes the CMFF inverters (tests/faults/) | `cmrr` | -0.15 dB at ss_1v71_m40, 7 corners below 50 dB |
+| weak_cmfb | CMFB from five units to two (tests/faults/) | `cm_states` | 2 sign changes at every corner |
+| cm_limit_cycle | puts back the OTA of commit 29fe71a (tests/cases/) | `startup` | 126.5 mV at ss_1v71_m40, 4 corners above 50 mV |
 
 Without the CMFF, the CMRR falls below 50 dB at seven corners and lies between 50 and 51.8 dB at the other six, so the fault is caught with little room at those six.
 
 ## 8 Crossing corners
 
-The crossing corners of the plan were run once on the extracted netlist, outside CI, by `signoff sim signoff/study/ota_crossings.toml BENCH --corner NAME --samples 0` for each bench. Slow and cold (ss_1v71_m40) and fast and hot at low supply (ff_1v71_125) are corners of signoff/ota.toml already. The two passive crossings are defined in signoff/study/ota_crossings.toml, and every row holds there, as the table below shows.
+The crossing corners of the plan were run once on the extracted netlist, outside CI, by `signoff sim signoff/study/ota_crossings.toml BENCH --corner NAME --samples 0` for each bench. Slow and cold (ss_1v71_m40) and fast and hot at low supply (ff_1v71_125) are corners of signoff/ota.toml already. The two passive crossings are defined in signoff/study/ota_crossings.toml, and every row holds there, as the table below shows (startup with the 1 ns step).
 
-| Corner | Process, supply, temperature, passives | gain (dB) | gm (mS) | idd (mA) | cmrr (dB) | swing (Vpp) | margin (deg) | startup (mV) | states |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_lowpass | ss, 1.71 V, -40 C, low | 71.74 | 13.25 | 0.02924 | 65.19 | 2.450 | 54.7 | 0.0005 | 1 |
-| ff_highpass | ff, 1.89 V, 125 C, high | 62.24 | 110.32 | 1.842 | 79.07 | 3.644 | 64.3 | 0.0003 | 1 |
+| Corner | Process, supply, temperature, passives | gain (dB) | gm (mS) | idd (mA) | cmrr (dB) | swing (Vpp) | margin (deg) | loop_s1 (deg) | loop_s6 (deg) | startup (mV) | states |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| ss_lowpass | ss, 1.71 V, -40 C, low | 71.74 | 13.25 | 0.02924 | 65.19 | 2.450 | 54.7 | 72.4 | 60.9 | 0.0005 | 1 |
+| ff_highpass | ff, 1.89 V, 125 C, high | 62.24 | 110.32 | 1.842 | 79.07 | 3.644 | 64.3 | 75.9 | 58.8 | 0.0003 | 1 |
 
 ## 9 Run time
 
-The whole sign-off run of signoff/ota.toml took 2 min 32 s on an eight-core machine (18 min of processor time), of which the spec items took 131 s and the two faults 21 s. The slowest runs were `ota_thd` at 41 s and `ota_startup` at 34 s (both at typical), and every other bench finished within 6 s. `ota_thd` and `ota_startup` set `minutes` to 1.5 and the others to 1.
+The whole sign-off run of signoff/ota.toml took 14 min 44 s on an eight-core machine (59.6 min of processor time), of which the spec items took 380 s and the three faults 502 s. The slowest runs were `ota_startup` at 146 s (typical, 22 us at a 1 ns step), the startup runs of the fault `cm_limit_cycle` at up to 116 s, and `ota_thd` at 48 s. Every other bench finished within 6 s. `ota_startup` sets `minutes` to 5, `ota_thd` to 1.5 and the others to 1. A two-core machine needs about half an hour for this configuration.
 
 ## 10 Design review
 
-The findings of the design review that concern the OTA are answered in the project's review table (doc/design_review.rst) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, S-1 by the rows `startup` and `cm_states` with the fault `weak_cmfb`, S-3 by the three mismatch rows, R-1 by the row `phase_margin`, and R-3 by the one unit inverter of Section 3. The common-mode loop margin and the loop of section 6 stand open in signoff/pending.
+The findings of the design review that concern the OTA are answered in the project's review table (doc/design_review.rst) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, S-1 by the rows `startup` and `cm_states` with the fault `weak_cmfb`, S-3 by the three mismatch rows, R-1 by the own rows `loop_s1` and `loop_s6` and the stretch row `phase_margin`, and R-3 by the one unit inverter of Section 3. The common-mode loop margin stands open in signoff/pending.

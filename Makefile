@@ -45,13 +45,9 @@ build/arcpf/sections.csv: design/polyphase.py
 
 # The benches read the committed table as ngspice parameters, rz1 to rz6
 # in ohm and cz1 to cp6 in farad.
-build/arcpf/sections.param: blocks/arcpf/sections.csv
+build/arcpf/sections.param: blocks/arcpf/sections.csv design/sections_param.py
 	@mkdir -p build/arcpf
-	awk -F, '/^#/ || $$1 == "section" { next } \
-	    NF != 7 { print "sections.csv: bad line " NR > "/dev/stderr"; exit 1 } \
-	    { printf ".param rz%d=%.9g cz%d=%.9g cp%d=%.9g\n", $$1, $$3 * 1e3, $$1, $$4 * 1e-12, $$1, $$5 * 1e-12 }' \
-	    $< > $@.part && mv $@.part $@
-	@test "$$(grep -c '^.param' $@)" -eq 6 || { echo "$@: six sections expected"; rm -f $@; exit 1; }
+	python3 design/sections_param.py $< $@
 
 # ------------------------------------------------------------
 #  Tests

@@ -55,7 +55,7 @@ let sign_deg = sign_deg - 360 * floor(sign_deg / 360)
 echo "sign_deg = $&sign_deg"
 
 * A positive-feedback sign error voids the gain figure. The Miller pole
-* lies near 1 kHz at the cold corners, so the sign is judged at 10 Hz.
+* lies as low as 2.4 kHz at the cold corners, so the sign is judged at 10 Hz.
 if abs(sign_deg - 180) le 10
   let gain_db = ac1.gain_db
   echo "gain_db = $&gain_db"

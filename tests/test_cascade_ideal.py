@@ -1,7 +1,6 @@
 # ============================================================
 #  test_cascade_ideal.py   ideal cascade against the calculator
 # ============================================================
-import csv
 import math
 import os
 import re
@@ -14,6 +13,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "design"))
 import polyphase  # noqa: E402
+from sections_param import read_sections, write_params  # noqa: E402
 
 DECK = os.path.join(ROOT, "benches", "cascade_ideal.sp")
 SECTIONS = os.path.join(ROOT, "blocks", "arcpf", "sections.csv")
@@ -29,28 +29,6 @@ FAR_BELOW_DB = 20.0
 # ------------------------------------------------------------
 #  Product code of the comparison
 # ------------------------------------------------------------
-def read_sections(path):
-    rows = []
-    with open(path) as handle:
-        lines = [line for line in handle if not line.startswith("#")]
-    for number, row in enumerate(csv.DictReader(lines), 1):
-        try:
-            rows.append({key: float(row[key]) for key in ("section", "r_kohm", "cz_pf", "cp_pf")})
-        except (KeyError, TypeError, ValueError) as error:
-            raise ValueError(f"{path}: row {number} unreadable ({error})") from error
-    if sorted(int(row["section"]) for row in rows) != [1, 2, 3, 4, 5, 6]:
-        raise ValueError(f"{path}: sections 1 to 6 expected")
-    return rows
-
-
-def write_params(rows, path):
-    with open(path, "w") as handle:
-        for row in rows:
-            k = int(row["section"])
-            handle.write(f".param rz{k}={row['r_kohm'] * 1e3:.9g} cz{k}={row['cz_pf'] * 1e-12:.9g} "
-                         f"cp{k}={row['cp_pf'] * 1e-12:.9g}\n")
-
-
 def parse_figures(text):
     figures = {}
     for line in text.splitlines():

@@ -42,7 +42,7 @@ The folders follow the data.
 | blocks/arcpf/ | the generated section table sections.csv |
 | benches/ | ngspice decks, one a bench, and their shared include files |
 | checks/ | the project's own checks (met rows) |
-| design/ | the time-constant calculator (polyphase.py) and the plot scripts for the datasheets |
+| design/ | the time-constant calculator (polyphase.py), the section table as ngspice parameters (sections_param.py) and the plot scripts for the datasheets |
 | signoff/ | configurations, copies of the locked limits, the open items (pending) and the met rows (met); signoff/study/ holds configurations run by hand, never by CI |
 | tests/ | tcltest files, cases, fixtures and fault patches |
 | doc/ | datasheets, their figures and the design review table (design_review.rst) |

@@ -74,7 +74,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - R-1. Current moved into group C lowers the internal-node pole and the section loop's margin.
      - high
      - A MiM Miller capacitor from each internal node to its output sets the dominant pole, and group C carries most of the current. The OTA is sized in the loops of sections 1 and 6.
-     - The own binding rows ``loop_s1`` and ``loop_s6`` (closed loops of sections 1 and 6 with the next section as load, worst 66.5 and 52.0 degrees) and the stretch row ``phase_margin`` (worst 48.7 degrees at ff_1v71_m40), all at 13 corners. The common-mode loop row waits under ``unbuilt:ota_cmloop``.
+     - The own binding rows ``loop_s1`` and ``loop_s6`` (closed loops of sections 1 and 6 with the next section as load, worst 66.5 and 52.0 degrees) and the stretch row ``phase_margin`` (worst 48.7 degrees at ff_1v71_m40), all at 13 corners, and the own row ``cmloop`` (common-mode loop in section 1's network, broken at the output pins, worst 68.8 degrees at ff_1v71_m40), compared once with the ring after a common-mode kick by ``make test`` (tests/cases/cmring).
    * - R-2. An absolute carry window missed transitions moved by the gain error of the parasitics outside the DAC.
      - medium
      - The prediction reads the extracted converter's top-plate node, the first transition is bisected over 4 LSB, and the others are centred on it.

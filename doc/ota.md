@@ -69,7 +69,44 @@ Group A at two units with a two-unit CMFB and a four-unit cmo diode gave a singl
 
 The first sizing powered up into a common-mode oscillation at the cold corners. Its common-mode loop runs from the outputs through the output averaging inverters into cmo, through the CMFB inverters into xp and xn, and through group C back to the outputs, which is three inversions and so negative feedback. Broken between cmo and the CMFB gates in section 1's network (exploratory schematic decks), that loop had 11.7 dB of gain at low frequency, crossed unity at 21 MHz and kept 20 degrees of margin at ss_1v71_m40. No capacitor set a dominant pole, so the poles at cmo, at xp and at the outputs shared the loop. On its extracted layout with the present `ota_startup` bench, the first sizing oscillates at about 53 MHz, with 160 mV peak to peak on both outputs together and under 0.2 mV between them. The case `cm_limit_cycle` (Section 7) keeps that sizing, so the bench must go on failing it.
 
-The Miller capacitors now set the dominant pole of the common-mode loop as well, and the eight-unit cmo diode keeps that loop's gain near the differential loop's. The same exploratory break gave 48 degrees or more at all 13 corners in the networks of sections 1 and 6 for the present sizing on the schematic. No bench of signoff/ota.toml measures it, because the loop closes through cmo inside the cell, where the extracted netlist offers no place to break it. The startup row holds at every corner with a 1 ns step, and one run of the same bench lengthened to 200 us at ss_1v71_m40 (1 ns step, outside CI) ended 0.0001 mV from the quiescent level over its last 2 us.
+The Miller capacitors now set the dominant pole of the common-mode loop as well, and the eight-unit cmo diode keeps that loop's gain near the differential loop's.
+
+The own row `cmloop` holds the common-mode loop's margin at 45 degrees or more at every corner on the extracted netlist (bench `ota_cmloop`). The loop closes inside the cell, so the bench (benches/ota_cmloop.sh) edits a copy of the netlist that signoff hands it: benches/cmbrk.awk takes the gates of the two output averaging inverters off the output nets and brings them out as two more ports. The deck (benches/ota_cmloop.sp) then breaks each output pin, with group C, the Miller capacitors and section 2's input network on the near side, and the averaging gates with section 1's feedback Rp and Cp on the far side. Every path of the common-mode loop passes the break: the one inside the cell through cmo and the one outside through the section's network and group A with the CMFF. It injects voltage and current in common mode on both sides (benches/loop.inc with loop_sign = 1), so the differential loop is not driven. The old averaging taps stay on the output nets' resistor meshes, which then carry nothing but gate current.
+
+Broken only at the averaging gates, the rest of the circuit is not stable on its own: with the CMFB inverters idle, group A's positive common-mode feedback through the section's network outweighs the CMFF's cancellation error, and the loop gain at that break starts at -25 (28 dB at 180 degrees, typical, schematic, in an exploratory run of the first version of the bench). That is why the bench breaks the output pins, where the loop gain is an ordinary negative-feedback loop.
+
+`signoff sim signoff/ota.toml ota_cmloop` on the extracted netlist of main's OTA (this change's working tree) gave:
+
+| Corner | cmloop (deg) | unity-gain frequency (MHz) |
+|---|---|---|
+| limit | at least 45 | |
+| typical | 72.0 | 26.6 |
+| tt_1v71_m40 | 71.1 | 4.67 |
+| tt_1v71_125 | 72.6 | 32.3 |
+| tt_1v89_m40 | 71.4 | 23.2 |
+| tt_1v89_125 | 72.2 | 48.0 |
+| ss_1v71_m40 | 73.9 | 2.58 |
+| ss_1v71_125 | 74.4 | 24.5 |
+| ss_1v89_m40 | 73.0 | 15.2 |
+| ss_1v89_125 | 74.1 | 38.1 |
+| ff_1v71_m40 | 68.8 | 8.17 |
+| ff_1v71_125 | 70.4 | 42.1 |
+| ff_1v89_m40 | 69.1 | 34.2 |
+| ff_1v89_125 | 70.0 | 60.1 |
+
+The figure is compared with a transient once, by `make test` at the typical corner on the schematic (tests/run, the case in tests/cases/cmring). The bench `ota_cmring` closes the same network, kicks both outputs with 20 uA for 1 ns, and counts the extrema of the output common mode above 10 % of the largest. The case low_cm_margin.patch cuts the cmo diode to one unit and the CMFB inverters to four, which raises the common-mode loop gain about sixfold. The two benches gave these figures at the typical corner on the schematic; the design and the case are the runs of tests/run, and the other three counts were exploratory runs on copies of the schematic outside the repository:
+
+| cmo diode, CMFB units | cmloop (deg) | unity-gain frequency (MHz) | extrema after the kick | ring (MHz) |
+|---|---|---|---|---|
+| 8, 5 (the design) | 74.5 | 28.7 | 1 | none |
+| 4, 5 | 62.5 | 57.7 | 1 | none |
+| 2, 5 | 35.7 | 105.6 | 3 | 133.1 |
+| 1, 3 | 26.7 | 118.5 | 4 | 140.0 |
+| 1, 4 (the case) | 12.3 | 136.9 | 9 | 147.8 |
+
+The test requires the design to keep 45 degrees with a single extremum, the case to stay under 20 degrees with three extrema or more, its ring to lie within 25 % of its unity-gain frequency, the outputs to move apart by less than 0.1 % of the common-mode step, and the differential loop of section 1 (`ota_loop_s1`) to stay within 1 degree while the common-mode figure falls by 40 degrees or more. The case leaves that differential margin at 72.42 degrees against the design's 72.43, so the figure does not come from the differential loop. On the extracted netlist at typical, `ota_cmring` also shows a single extremum (5.74 mV peak, 0.0015 mV between the outputs).
+
+The startup row holds at every corner with a 1 ns step, and one run of the same bench lengthened to 200 us at ss_1v71_m40 (1 ns step, outside CI) ended 0.0001 mV from the quiescent level over its last 2 us.
 
 ## 5 Figures
 
@@ -131,6 +168,8 @@ The gain row is compared with the hand relation A = gm x Rout at the typical cor
 
 The THD code of `ota_thd` (benches/thd.inc) is run by `make test` on two waveforms of known distortion in tests/cases/thd_known.sp: a sine with 2 % third and 1 % fifth harmonic reads 2.23597 % against 2.23607 %, and a sine clipped at 0.97 of its peak reads 0.99737 % against 0.997609 % from its Fourier series. The loop code of `ota_loop` (benches/loop.inc) is run on an ideal two-pole loop in tests/cases/loop_known.sp and reads 60.525 degrees and 13.2208 MHz against 60.5249 degrees and 13.2209 MHz.
 
+The netlist edit of `ota_cmloop` (benches/cmbrk.awk) is run by `make test` on small netlists in tests/cases/cmbrk: one in the extracted style with a continued line and a second subcircuit, which it must edit in exactly four gates, and three it must refuse (no subcircuit named ota, a third averaging gate on one side, no pfet gate on the other), besides a missing file; `ota_cmloop.sh` must also fail without its netlist. The margin itself is held against the ring after a common-mode kick (Section 4.1).
+
 ## 7 Planted faults
 
 Three planted faults run in every sign-off of signoff/ota.toml. Each is a patch that keeps layout and schematic in agreement, so DRC and LVS still pass with it.
@@ -158,4 +197,4 @@ The whole sign-off run of signoff/ota.toml took 14 min 44 s on an eight-core mac
 
 ## 10 Design review
 
-The findings of the design review that concern the OTA are answered in the project's review table (doc/design_review.rst) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, S-1 by the rows `startup` and `cm_states` with the fault `weak_cmfb`, S-3 by the three mismatch rows, R-1 by the own rows `loop_s1` and `loop_s6` and the stretch row `phase_margin`, and R-3 by the one unit inverter of Section 3. The common-mode loop margin stands open in signoff/pending.
+The findings of the design review that concern the OTA are answered in the project's review table (doc/design_review.rst) as follows. DR-2 is held by `ota_ac`'s sign check, DR-5 by the run times of Section 9, DR-7 by the met-rows check that `make test` runs, S-1 by the rows `startup` and `cm_states` with the fault `weak_cmfb`, S-3 by the three mismatch rows, R-1 by the own rows `loop_s1`, `loop_s6` and `cmloop` and the stretch row `phase_margin`, and R-3 by the one unit inverter of Section 3.

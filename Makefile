@@ -5,9 +5,17 @@ MAGICRC    := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 MAGIC      := magic -dnull -noconsole -rcfile $(MAGICRC)
 GENERATORS := $(wildcard generators/*.tcl)
 
-LAYOUTS  := build/gds/ota.gds
-NETLISTS := build/spice/ota.spice
-TABLES   := build/arcpf/sections.csv build/arcpf/sections.param
+SECTIONS      := 1 2 3 4 5 6
+PASSIVE_CELLS := $(foreach n,$(SECTIONS),arcpf_res_s$(n) arcpf_cap_s$(n))
+PASSIVE_GDS   := $(PASSIVE_CELLS:%=build/gds/%.gds)
+PASSIVE_SPICE := $(PASSIVE_CELLS:%=build/spice/%.spice)
+CAP_MAPS      := $(SECTIONS:%=build/arcpf/arcpf_cap_s%.map)
+ARCPF_SOURCES := blocks/arcpf/sections.csv blocks/arcpf/sections.tcl \
+                 blocks/arcpf/resistors.tcl blocks/arcpf/capacitors.tcl build/units.tcl
+
+LAYOUTS  := build/gds/ota.gds $(PASSIVE_GDS)
+NETLISTS := build/spice/ota.spice $(PASSIVE_SPICE)
+TABLES   := build/arcpf/sections.csv build/arcpf/sections.param $(CAP_MAPS)
 
 .PHONY: all test clean
 
@@ -27,12 +35,66 @@ build/gds/ota.gds: blocks/ota/ota.tcl $(GENERATORS)
 	$(MAGIC) $< > build/log/$(@F).out 2>&1 || { tail -20 build/log/$(@F).out; exit 1; }
 	@test -s $@ || { tail -20 build/log/$(@F).out; echo "no $@ written"; exit 1; }
 
+# One Magic run draws the twelve section arrays.
+$(PASSIVE_GDS) &: blocks/arcpf/passives.tcl $(ARCPF_SOURCES) $(GENERATORS)
+	@mkdir -p build/gds build/mag build/log
+	@rm -f $(PASSIVE_GDS)
+	$(MAGIC) $< > build/log/passives.out 2>&1 || { tail -20 build/log/passives.out; exit 1; }
+	@for gds in $(PASSIVE_GDS); do \
+	    test -s $$gds || { tail -20 build/log/passives.out; echo "no $$gds written"; exit 1; }; \
+	done
+
 # ------------------------------------------------------------
 #  Schematic netlists
 # ------------------------------------------------------------
 build/spice/ota.spice: blocks/ota/ota.spice
 	@mkdir -p build/spice
 	cp $< $@
+
+# The committed copies in blocks/arcpf/ must equal these fresh builds,
+# which the sign-off's rebuilt check compares.
+$(PASSIVE_SPICE) $(CAP_MAPS) &: blocks/arcpf/netlists.tcl generators/centroid.tcl $(ARCPF_SOURCES)
+	@mkdir -p build/spice build/arcpf
+	tclsh8.6 $< build/spice build/arcpf
+
+# ------------------------------------------------------------
+#  Device units
+# ------------------------------------------------------------
+# The res_xhigh_po unit length that gives 5 kohm at typical and 27 C, and
+# the cap_mim_m3_1 value against w and l, both solved from the kit's
+# models. dowel::res_unit holds the unit's width and length in um, its
+# model value and the target in ohm. dowel::mim_unit holds fF per um2,
+# fF per um of w + l and a constant in fF.
+UNIT_FIGURES := unit_width unit_target_ohm unit_error_ohm unit_length unit_ohms \
+                mim_area_ff mim_edge_ff mim_offset_ff mim_fit_error
+
+build/units.tcl: benches/res_unit.sp benches/cap_unit.sp
+	@mkdir -p build/units
+	@rm -f $@ build/units/units.out
+	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/units/kit.spice
+	cd build/units && for deck in res_unit cap_unit; do \
+	    ngspice -b ../../benches/$$deck.sp >> units.out 2>&1 || { tail -20 units.out; exit 1; }; \
+	done
+	@awk -F ' = ' -v names="$(UNIT_FIGURES)" '/^(unit|mim)_[a-z_]+ = / { value[$$1] = $$2 } \
+	    END { \
+	        count = split(names, name, " "); \
+	        for (i = 1; i <= count; i++) \
+	            if (!(name[i] in value) || value[name[i]] !~ /^-?[0-9.]+([eE][-+]?[0-9]+)?$$/) { \
+	                print "build/units.tcl: no number " name[i] " in build/units/units.out" > "/dev/stderr"; exit 1 } \
+	        error = value["unit_error_ohm"] + 0; \
+	        if (error > 1 || error < -1) { \
+	            print "build/units.tcl: the solve missed the target by " error " ohm" > "/dev/stderr"; exit 1 } \
+	        fit = value["mim_fit_error"] + 0; \
+	        if (fit > 1e-4 || fit < -1e-4) { \
+	            print "build/units.tcl: the MiM fit is off by " fit " at a fourth size" > "/dev/stderr"; exit 1 } \
+	        print "# written by: make build/units.tcl (ngspice -b benches/res_unit.sp and benches/cap_unit.sp, tt, 27 C)"; \
+	        print "namespace eval dowel {}"; \
+	        printf "set dowel::res_unit {width %s length %s ohms %s target %s}\n", \
+	            value["unit_width"], value["unit_length"], value["unit_ohms"], value["unit_target_ohm"]; \
+	        printf "set dowel::mim_unit {area %s edge %s offset %s}\n", \
+	            value["mim_area_ff"], value["mim_edge_ff"], value["mim_offset_ff"] \
+	    }' build/units/units.out > $@.part && mv $@.part $@ || { rm -f $@.part; tail -20 build/units/units.out; exit 1; }
+	@cat $@
 
 # ------------------------------------------------------------
 #  Section values

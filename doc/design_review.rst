@@ -30,7 +30,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-4. The centroid rules rejected the DAC's single units, the dummies and odd resistor counts.
      - medium
      - Dummies are known by their tie net, bit 0 and the terminating unit are judged as one pair, and resistor units are 5 kohm.
-     - Waits under ``unbuilt:check_centroid``, ``unbuilt:centroid_map`` and ``unbuilt:resistor_string``.
+     - checks/centroid.tcl leaves units on the dummy net vss out and passes the six section arrays in ``make test`` (every offset 0.00000 um), with tests/centroid.test and the fault ``cz_off_centroid`` (4.77 um) in ``signoff run signoff/arcpf.toml``. Resistor strings of 4 to 52 units of 5 kohm interleave symmetrically (tests/resistor.test, tests/pure/arcpf_resistors.test). The paired bit 0 and terminating unit wait under ``unbuilt:sar_dac``.
    * - DR-5. The transistor-level carry search and ``ota_thd`` broke the CI budget.
      - low
      - The budget is built from run counts and every bench sets ``minutes``. Group C of the OTA is drawn as eight wide fingers, because 48 narrow ones made ``ota_thd`` take about nine minutes a corner on the extracted netlist.
@@ -46,7 +46,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-8. Two arrays with full dummy rings exceeded the area rows of sections 3 to 6.
      - medium
      - One array a section holds all eight capacitors with a narrow capm dummy strip, and each area budget is written before the section is drawn.
-     - Waits under ``unbuilt:mim_array`` and ``unbuilt:arcpf_s1`` to ``unbuilt:arcpf_s6``.
+     - ``dowel::mim_array`` draws the strip, and the twelve arrays pass drc, lvs and pex in ``signoff run signoff/arcpf.toml``. The budgets in doc/passives.md, Section 5, miss every area row by 13 to 20 % before the sections are drawn, which the sections wait under ``unbuilt:arcpf_s1`` to ``unbuilt:arcpf_s6`` to settle.
    * - S-1. A common-mode latch at power-up passes ``.op``, a differential kick and every IRR row.
      - high
      - The OTA ramps vdd from 0 V with no operating point, kicks the common mode both ways and needs every output within 50 mV after 20 us. A DC sweep counts the common-mode operating points of section 1's network.

@@ -1,0 +1,385 @@
+# ============================================================
+#  centroid.test   capacitor centroid check on drawn arrays
+# ============================================================
+package require tcltest
+namespace import ::tcltest::*
+package require dowel
+source [file join $root checks centroid.tcl]
+
+set cen_dir [file join $root build test centroid]
+file delete -force $cen_dir
+file mkdir $cen_dir
+
+# ------------------------------------------------------------
+#  Test layouts
+# ------------------------------------------------------------
+# Items are {unit x y w h top bottom}, {shape layer x0 y0 x1 y1} and
+# {label text layer x0 y0 x1 y1}. A unit is plain paint: capm of w by h
+# with its lower left corner at x y, a metal3 plate 0.2 around it, and
+# the contact under a metal4 pad. An empty net name leaves that plate
+# unlabelled.
+proc cen_draw {items} {
+    foreach item $items {
+        set kind [lindex $item 0]
+        if {$kind eq "shape"} {
+            dowel::paint_shapes [list [lrange $item 1 end]]
+        } elseif {$kind eq "label"} {
+            lassign $item - text layer x0 y0 x1 y1
+            dowel::put_label $text $layer [list $x0 $y0 $x1 $y1]
+        } elseif {$kind eq "unit"} {
+            lassign $item - x y w h top bottom
+            dowel::paint_shapes [list \
+                [list m3     [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + $w + 0.2}] [expr {$y + $h + 0.2}]] \
+                [list mimcap $x $y [expr {$x + $w}] [expr {$y + $h}]] \
+                [list m4     [expr {$x + 0.1}] [expr {$y + 0.1}] [expr {$x + $w - 0.1}] [expr {$y + $h - 0.1}]] \
+                [list mimcc  [expr {$x + 0.2}] [expr {$y + 0.2}] [expr {$x + $w - 0.2}] [expr {$y + $h - 0.2}]]]
+            set middle_x [expr {$x + $w / 2.0}]
+            set middle_y [expr {$y + $h / 2.0}]
+            if {$top ne ""} {
+                dowel::put_label $top m4 [list [expr {$middle_x - 0.1}] [expr {$middle_y - 0.1}] \
+                    [expr {$middle_x + 0.1}] [expr {$middle_y + 0.1}]]
+            }
+            if {$bottom ne ""} {
+                dowel::put_label $bottom m3 [list [expr {$x - 0.15}] [expr {$y - 0.15}] \
+                    [expr {$x - 0.05}] [expr {$y - 0.05}]]
+            }
+        } else {
+            error "unknown item $item"
+        }
+    }
+}
+
+# Draws a cell, writes its GDS and deletes the cell, so the check reads
+# only the file. Returns the GDS path.
+proc cen_layout {cell items} {
+    dowel::in_new_cell $cell {
+        cen_draw $items
+    }
+    set previous [cellname list window]
+    load $cell
+    set path [file join $::cen_dir $cell.gds]
+    gds write $path
+    load $previous
+    cellname delete $cell
+    return $path
+}
+
+proc cen_map {name lines} {
+    set path [file join $::cen_dir $name.map]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+# Metal3 and metal4 bridges between two units of size w by h in one
+# row, the second to the right of the first
+proc cen_bridge {x1 x2 y w h} {
+    return [list \
+        [list shape m4 [expr {$x1 + $w - 1}] [expr {$y + 1}] [expr {$x2 + 1}] [expr {$y + 2}]] \
+        [list shape m3 [expr {$x1 + $w + 0.1}] [expr {$y + $h - 2}] [expr {$x2 - 0.1}] [expr {$y + $h - 1}]]]
+}
+
+# Runs the check as Magic runs it in the build and returns the exit
+# status and its own lines. Magic's console text is left out.
+proc cen_run {layout map} {
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on the PATH"
+    }
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set command [list {*}$magic -dnull -noconsole -rcfile $rcfile \
+        [file join $::root checks centroid.tcl]]
+    if {$layout ne ""} {
+        lappend command $layout $map [file join $::cen_dir work]
+    }
+    set status 0
+    if {[catch {exec {*}$command < /dev/null 2>@1} output options]} {
+        set code [dict get $options -errorcode]
+        if {[lindex $code 0] ne "CHILDSTATUS"} {
+            error $output
+        }
+        set status [lindex $code 2]
+    }
+    set lines {}
+    foreach line [split $output \n] {
+        if {[string match "centroid: *" $line]} {
+            lappend lines $line
+        }
+    }
+    return [list $status $lines]
+}
+
+proc cen_last {layout map} {
+    lassign [cen_run $layout $map] status lines
+    return [list $status [lindex $lines end]]
+}
+
+# ------------------------------------------------------------
+#  Layouts
+# ------------------------------------------------------------
+# 4 by 4 common-centroid array of p, q, r and s at an 8 um pitch, with
+# dummy units at the corners and a narrow capm ring, all on vss. The
+# ring is one region of four rectangles. Moving the p unit at column 3,
+# row 0 one pitch down gives p 1.5 um and the others 0.5 um.
+proc cen_grid_items {moved} {
+    set rows {
+        {s r q p}
+        {q p s r}
+        {r s p q}
+        {p q r s}
+    }
+    set items {}
+    foreach names $rows row {0 1 2 3} {
+        foreach name $names column {0 1 2 3} {
+            set x [expr {8 * $column}]
+            set y [expr {8 * $row}]
+            if {$moved && $column == 3 && $row == 0} {
+                set y -8
+            }
+            lappend items [list unit $x $y 4 4 t$name b$name]
+        }
+    }
+    foreach {x y} {-8 -8 32 -8 -8 32 32 32} {
+        lappend items [list unit $x $y 4 4 vss vss]
+    }
+    foreach {layer grow} {m3 0.2 mimcap 0 m4 -0.1 mimcc -0.2} {
+        set low [expr {-12 - $grow}]
+        set high [expr {40 + $grow}]
+        set width [expr {1.2 + 2 * $grow}]
+        lappend items \
+            [list shape $layer $low $low $high [expr {$low + $width}]] \
+            [list shape $layer $low [expr {$high - $width}] $high $high] \
+            [list shape $layer $low $low [expr {$low + $width}] $high] \
+            [list shape $layer [expr {$high - $width}] $low $high $high]
+    }
+    lappend items {label vss m4 -11.5 10 -11.4 10.1} {label vss m3 -12.15 10 -12.05 10.1}
+    return $items
+}
+
+# a b b a in one row at an 8 um pitch, dummies at both ends. The second
+# b unit has no label of its own and is tied to the first by bridges.
+# The last a unit sits shift um to the right, which moves a and b by
+# shift / 4 from the array centroid.
+proc cen_row_items {shift {last_top ta} {last_bottom ba}} {
+    set items [list \
+        {unit -8 0 4 4 vss vss} \
+        {unit 0 0 4 4 ta ba} \
+        {unit 8 0 4 4 tb bb} \
+        {unit 16 0 4 4 {} {}} \
+        [list unit [expr {24 + $shift}] 0 4 4 $last_top $last_bottom] \
+        {unit 40 0 4 4 vss {}}]
+    return [concat $items [cen_bridge 8 16 0 4 4]]
+}
+
+set cen_grid_map {
+    "# written by: tests/centroid.test"
+    "cell CELL"
+    "dummy vss"
+    "capacitor p tp bp"
+    "capacitor q tq bq"
+    "capacitor r tr br"
+    "capacitor s ts bs"
+}
+
+proc cen_grid_map {name cell} {
+    return [cen_map $name [string map [list CELL $cell] $::cen_grid_map]]
+}
+
+proc cen_row_map {name cell {extra {}}} {
+    return [cen_map $name [concat [list "cell $cell" "dummy vss" \
+        "capacitor a ta ba" "capacitor b tb bb"] $extra]]
+}
+
+# ------------------------------------------------------------
+#  Loading
+# ------------------------------------------------------------
+test cen-load-1 {sourcing the check runs nothing} {
+    list [info exists centroid::limit_um] [cellname list exists t_cen_grid]
+} {1 0}
+
+# ------------------------------------------------------------
+#  Clean and moved arrays
+# ------------------------------------------------------------
+test cen-grid-1 {a common-centroid array passes and dummies are left out} -body {
+    cen_run [cen_layout t_cen_grid [cen_grid_items 0]] [cen_grid_map grid t_cen_grid]
+} -result [list 0 [list \
+    "centroid: p          4 units  offset 0.00000 um" \
+    "centroid: q          4 units  offset 0.00000 um" \
+    "centroid: r          4 units  offset 0.00000 um" \
+    "centroid: s          4 units  offset 0.00000 um" \
+    "centroid: PASS t_cen_grid"]]
+
+test cen-grid-2 {one unit moved one pitch fails and names its capacitor} -body {
+    cen_run [cen_layout t_cen_moved [cen_grid_items 1]] [cen_grid_map moved t_cen_moved]
+} -result [list 1 [list \
+    "centroid: p          4 units  offset 1.50000 um" \
+    "centroid: q          4 units  offset 0.50000 um" \
+    "centroid: r          4 units  offset 0.50000 um" \
+    "centroid: s          4 units  offset 0.50000 um" \
+    "centroid: FAIL t_cen_moved: p is 1.50000 um off the array centroid, limit 0.01 um, 4 of 4 capacitors past it"]]
+
+# ------------------------------------------------------------
+#  Limit
+# ------------------------------------------------------------
+# A shift of 0.035, 0.04 and 0.045 um gives 0.00875, 0.01 (the limit,
+# which passes) and 0.01125 um.
+foreach {case shift offset verdict status} {
+    1 0.035 0.00875 {PASS t_cen_row_1} 0
+    2 0.04  0.01000 {PASS t_cen_row_2} 0
+    3 0.045 0.01125 {FAIL t_cen_row_3: a is 0.01125 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it} 1
+} {
+    test cen-limit-$case "a shift of $shift um gives $offset um" -body [list \
+        cen_run [cen_layout t_cen_row_$case [cen_row_items $shift]] [cen_row_map row_$case t_cen_row_$case]
+    ] -result [list $status [list \
+        "centroid: a          2 units  offset $offset um" \
+        "centroid: b          2 units  offset $offset um" \
+        "centroid: $verdict"]]
+}
+
+# ------------------------------------------------------------
+#  Hand calculation
+# ------------------------------------------------------------
+# a: 4 x 4 at 0 0 (area 16, centre 2 2) and 4 x 8 at 9 1 (area 32,
+#    centre 11 5), so its centroid is (16 * 2 + 32 * 11) / 48 = 8 and
+#    (16 * 2 + 32 * 5) / 48 = 4.
+# b: 4 x 4 at 2 10 and at 22 10 (centres 4 12 and 24 12), centroid 14 12.
+# Array: ((48 * 8 + 32 * 14) / 80, (48 * 4 + 32 * 12) / 80) = (10.4, 7.2).
+# a is off by (-2.4, -3.2), which is 4.0 um, and b by (3.6, 4.8), 6.0 um.
+test cen-hand-1 {four units, offsets worked by hand} -body {
+    cen_run [cen_layout t_cen_hand {
+        {unit 0 0 4 4 ta ba}
+        {unit 9 1 4 8 ta ba}
+        {unit 2 10 4 4 tb bb}
+        {unit 22 10 4 4 tb bb}
+    }] [cen_row_map hand t_cen_hand]
+} -result [list 1 [list \
+    "centroid: a          2 units  offset 4.00000 um" \
+    "centroid: b          2 units  offset 6.00000 um" \
+    "centroid: FAIL t_cen_hand: b is 6.00000 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+# ------------------------------------------------------------
+#  Worst pick
+# ------------------------------------------------------------
+# Two units at (2, 2) and (10, 2) against six at x 2, 10, 18 and y 10,
+# 18: the pair is off by sqrt(90) and the six by sqrt(10). The pair is
+# a in the first case and b in the second.
+proc cen_pick_items {pair six} {
+    set items [list [list unit 0 0 4 4 t$pair b$pair] [list unit 8 0 4 4 t$pair b$pair]]
+    foreach y {8 16} {
+        foreach x {0 8 16} {
+            lappend items [list unit $x $y 4 4 t$six b$six]
+        }
+    }
+    return $items
+}
+
+test cen-pick-1 {the worse capacitor is named when it comes first} -body {
+    cen_run [cen_layout t_cen_pick_a [cen_pick_items a b]] [cen_row_map pick_a t_cen_pick_a]
+} -result [list 1 [list \
+    "centroid: a          2 units  offset 9.48683 um" \
+    "centroid: b          6 units  offset 3.16228 um" \
+    "centroid: FAIL t_cen_pick_a: a is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+test cen-pick-2 {the worse capacitor is named when it comes second} -body {
+    cen_run [cen_layout t_cen_pick_b [cen_pick_items b a]] [cen_row_map pick_b t_cen_pick_b]
+} -result [list 1 [list \
+    "centroid: a          6 units  offset 3.16228 um" \
+    "centroid: b          2 units  offset 9.48683 um" \
+    "centroid: FAIL t_cen_pick_b: b is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+# ------------------------------------------------------------
+#  Units of no capacitor
+# ------------------------------------------------------------
+test cen-stray-1 {a unit on an unlabelled net fails} -body {
+    cen_last [cen_layout t_cen_stray [cen_row_items 0 {} {}]] [cen_row_map stray t_cen_stray]
+} -match regexp -result {^1 {centroid: FAIL t_cen_stray: 1 unit of no capacitor, the first at 26\.000 2\.000 um \(top \S+#, bottom \S+#\)}$}
+
+test cen-stray-2 {a unit whose plates are swapped fails} -body {
+    cen_last [cen_layout t_cen_swapped [cen_row_items 0 ba ta]] [cen_row_map swapped t_cen_swapped]
+} -result {1 {centroid: FAIL t_cen_swapped: 1 unit of no capacitor, the first at 26.000 2.000 um (top ba, bottom ta)}}
+
+test cen-stray-3 {a capacitor of the map with no unit fails} -body {
+    cen_last [cen_layout t_cen_extra [cen_row_items 0]] \
+        [cen_row_map extra t_cen_extra {"capacitor c tc bc"}]
+} -result {1 {centroid: FAIL t_cen_extra: no unit of c in the layout}}
+
+# ------------------------------------------------------------
+#  Missing and garbled inputs
+# ------------------------------------------------------------
+set cen_row_gds [cen_layout t_cen_inputs [cen_row_items 0]]
+
+test cen-input-1 {the row layout passes with a good map} -body {
+    cen_last $cen_row_gds [cen_row_map inputs t_cen_inputs]
+} -result {0 {centroid: PASS t_cen_inputs}}
+
+test cen-input-2 {a missing layout fails} -body {
+    cen_last [file join $cen_dir no_such.gds] [cen_row_map inputs t_cen_inputs]
+} -result [list 1 "centroid: FAIL t_cen_inputs: layout [file join $cen_dir no_such.gds] does not exist"]
+
+test cen-input-3 {a missing map fails} -body {
+    cen_last $cen_row_gds [file join $cen_dir no_such.map]
+} -result [list 1 "centroid: FAIL no_such: map [file join $cen_dir no_such.map] does not exist"]
+
+test cen-input-4 {a garbled map line fails} -body {
+    cen_last $cen_row_gds [cen_map garbled {"cell t_cen_inputs" "dummy vss" "capacitor a ta ba" "capacitor b tb"}]
+} -result [list 1 "centroid: FAIL garbled: [file join $cen_dir garbled.map]:4: unparsed line 'capacitor b tb', capacitor takes a name, a top net and a bottom net"]
+
+test cen-input-5 {a cell missing from the layout fails} -body {
+    cen_last $cen_row_gds [cen_row_map absent t_cen_absent]
+} -result [list 1 "centroid: FAIL t_cen_absent: cell t_cen_absent not found in $cen_row_gds"]
+
+test cen-input-6 {a layout that is not GDS fails} -setup {
+    set channel [open [file join $cen_dir text.gds] w]
+    puts $channel "not a layout"
+    close $channel
+} -body {
+    cen_last [file join $cen_dir text.gds] [cen_row_map inputs t_cen_inputs]
+} -match glob -result {1 {centroid: FAIL t_cen_inputs: *}}
+
+test cen-input-7 {a layout with no capm fails} -body {
+    cen_last [cen_layout t_cen_empty {{shape m3 0 0 4 4} {label vss m3 1 1 2 2}}] \
+        [cen_row_map empty t_cen_empty]
+} -result {1 {centroid: FAIL t_cen_empty: no capm in t_cen_empty}}
+
+test cen-input-8 {no arguments fail} -body {
+    cen_last "" ""
+} -result {1 {centroid: FAIL unknown: expected a layout and a map, got 0 arguments}}
+
+# ------------------------------------------------------------
+#  Map lines
+# ------------------------------------------------------------
+proc cen_read_map {lines} {
+    set path [cen_map parse $lines]
+    if {[catch {centroid::read_map $path} result]} {
+        return [string map [list $path MAP] $result]
+    }
+    return $result
+}
+
+test cen-map-1 {comments, blank lines and several dummy nets} {
+    cen_read_map {"# written by: test" "" "cell c1" "dummy vss" "dummy vdd" "  capacitor cz_ip q_n vi_p  "}
+} {cell c1 dummies {vdd vss} capacitors {{cz_ip q_n vi_p}}}
+
+test cen-map-2 {a pair line is not read yet} {
+    cen_read_map {"cell c1" "dummy vss" "capacitor b0 t0 bot" "capacitor bt tt bot" "pair b0 bt"}
+} {MAP:5: unparsed line 'pair b0 bt'}
+
+foreach {case lines result} {
+    3 {"dummy vss" "capacitor a ta ba"}                        {MAP: 0 cell lines, one is needed}
+    4 {"cell c1" "cell c2" "dummy vss" "capacitor a ta ba"}    {MAP: 2 cell lines, one is needed}
+    5 {"cell c1" "capacitor a ta ba"}                          {MAP: no dummy line}
+    6 {"cell c1" "dummy vss"}                                  {MAP: no capacitor line}
+    7 {"cell c1" "dummy vss" "capacitor a vss ba"}             {MAP: capacitor a has the dummy net vss on its top plate}
+    8 {"cell c1" "capacitor a vss ba" "dummy vss"}             {MAP: capacitor a has the dummy net vss on its top plate}
+    9 {"cell c1" "dummy vss" "capacitor a ta ba" "capacitor a tb bb"} {MAP:4: capacitor a is named twice}
+    10 {"cell c1" "dummy vss" "capacitor a ta ba" "capacitor b ta ba"} {MAP:4: capacitors a and b share the nets ta and ba}
+    11 {"cell c1" "dummy vss" "capacitor a ta ta"}             {MAP:3: capacitor a has ta on both plates}
+    12 {"cell c1" "dummy vss" "capacitor a {ta} ba"}           {MAP:3: unparsed line 'capacitor a {ta} ba', '{ta}' is not a name}
+    13 {"cell c1" "dummy vss" "capacitor a t\"a ba"}           {MAP:3: unparsed line 'capacitor a t"a ba', 't"a' is not a name}
+    14 {"cell c1 c2" "dummy vss" "capacitor a ta ba"}          {MAP:1: unparsed line 'cell c1 c2', cell takes one name}
+} {
+    test cen-map-$case "map refused: $result" [list cen_read_map $lines] $result
+}
+
+tcltest::cleanupTests

@@ -9,12 +9,15 @@ SECTIONS      := 1 2 3 4 5 6
 PASSIVE_CELLS := $(foreach n,$(SECTIONS),arcpf_res_s$(n) arcpf_cap_s$(n))
 PASSIVE_GDS   := $(PASSIVE_CELLS:%=build/gds/%.gds)
 PASSIVE_SPICE := $(PASSIVE_CELLS:%=build/spice/%.spice)
+SECTION_GDS   := $(SECTIONS:%=build/gds/arcpf_s%.gds)
+SECTION_SPICE := $(SECTIONS:%=build/spice/arcpf_s%.spice)
 CAP_MAPS      := $(SECTIONS:%=build/arcpf/arcpf_cap_s%.map)
 ARCPF_SOURCES := blocks/arcpf/sections.csv blocks/arcpf/sections.tcl \
-                 blocks/arcpf/resistors.tcl blocks/arcpf/capacitors.tcl build/units.tcl
+                 blocks/arcpf/resistors.tcl blocks/arcpf/capacitors.tcl \
+                 blocks/arcpf/section.tcl build/units.tcl
 
-LAYOUTS  := build/gds/ota.gds $(PASSIVE_GDS)
-NETLISTS := build/spice/ota.spice $(PASSIVE_SPICE)
+LAYOUTS  := build/gds/ota.gds $(PASSIVE_GDS) $(SECTION_GDS)
+NETLISTS := build/spice/ota.spice $(PASSIVE_SPICE) $(SECTION_SPICE)
 TABLES   := build/arcpf/sections.csv build/arcpf/sections.param $(CAP_MAPS)
 
 .PHONY: all test clean
@@ -35,13 +38,17 @@ build/gds/ota.gds: blocks/ota/ota.tcl $(GENERATORS)
 	$(MAGIC) $< > build/log/$(@F).out 2>&1 || { tail -20 build/log/$(@F).out; exit 1; }
 	@test -s $@ || { tail -20 build/log/$(@F).out; echo "no $@ written"; exit 1; }
 
-# One Magic run draws the twelve section arrays.
-$(PASSIVE_GDS) &: blocks/arcpf/passives.tcl $(ARCPF_SOURCES) $(GENERATORS)
+# One Magic run draws the twelve section arrays and the six sections into
+# build/mag, and one Magic run a cell writes its GDS (see layout.tcl).
+$(PASSIVE_GDS) $(SECTION_GDS) &: blocks/arcpf/layout.tcl blocks/arcpf/gds.tcl $(ARCPF_SOURCES) \
+                                 $(GENERATORS) build/gds/ota.gds
 	@mkdir -p build/gds build/mag build/log
-	@rm -f $(PASSIVE_GDS)
-	$(MAGIC) $< > build/log/passives.out 2>&1 || { tail -20 build/log/passives.out; exit 1; }
-	@for gds in $(PASSIVE_GDS); do \
-	    test -s $$gds || { tail -20 build/log/passives.out; echo "no $$gds written"; exit 1; }; \
+	@rm -f $(PASSIVE_GDS) $(SECTION_GDS)
+	$(MAGIC) $< > build/log/arcpf.out 2>&1 || { tail -20 build/log/arcpf.out; exit 1; }
+	@for gds in $(PASSIVE_GDS) $(SECTION_GDS); do \
+	    cell=$$(basename $$gds .gds); \
+	    $(MAGIC) blocks/arcpf/gds.tcl $$cell > build/log/gds-$$cell.out 2>&1 && test -s $$gds || \
+	        { tail -20 build/log/gds-$$cell.out; echo "no $$gds written"; exit 1; }; \
 	done
 
 # ------------------------------------------------------------
@@ -53,7 +60,7 @@ build/spice/ota.spice: blocks/ota/ota.spice
 
 # The committed copies in blocks/arcpf/ must equal these fresh builds,
 # which the sign-off's rebuilt check compares.
-$(PASSIVE_SPICE) $(CAP_MAPS) &: blocks/arcpf/netlists.tcl generators/centroid.tcl $(ARCPF_SOURCES)
+$(PASSIVE_SPICE) $(SECTION_SPICE) $(CAP_MAPS) &: blocks/arcpf/netlists.tcl generators/centroid.tcl $(ARCPF_SOURCES)
 	@mkdir -p build/spice build/arcpf
 	tclsh8.6 $< build/spice build/arcpf
 

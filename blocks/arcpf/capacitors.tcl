@@ -208,5 +208,5 @@ proc arcpf::draw_capacitors {row} {
         -nets [dict get $plan nets] -unit_w [dict get $plan unit_w] \
         -unit_l [dict get $plan unit_l] -dummies [dict get $plan dummy] \
         -bottom [dict get $plan bottom] -ports $arcpf::ports]
-    return [list [dict get $result width] [dict get $result height]]
+    return $result
 }

@@ -1,10 +1,10 @@
 # ============================================================
-#  netlists.tcl   schematic netlists of the section arrays
+#  netlists.tcl   schematic netlists of the sections and arrays
 # ============================================================
 # tclsh blocks/arcpf/netlists.tcl NETLIST_DIR MAP_DIR
-# Writes arcpf_res_sN.spice and arcpf_cap_sN.spice into NETLIST_DIR and
-# the centroid check's map arcpf_cap_sN.map into MAP_DIR for every row
-# of blocks/arcpf/sections.csv, from the same plans that draw the
+# Writes arcpf_res_sN.spice, arcpf_cap_sN.spice and arcpf_sN.spice into
+# NETLIST_DIR and the centroid check's map arcpf_cap_sN.map into MAP_DIR
+# for every row of blocks/arcpf/sections.csv, from the same plans that draw the
 # layouts, never from a layout.
 
 set root [file normalize [file join [file dirname [info script]] .. ..]]
@@ -18,7 +18,7 @@ if {[catch {
     namespace eval dowel {}
     source [file join $root generators centroid.tcl]
     source [file join $root build units.tcl]
-    foreach part {sections resistors capacitors} {
+    foreach part {sections resistors capacitors section} {
         source [file join $root blocks arcpf $part.tcl]
     }
     file mkdir $netlist_dir $map_dir
@@ -29,6 +29,7 @@ if {[catch {
         set files [list \
             [file join $netlist_dir arcpf_res_s$section.spice] * [arcpf::resistor_netlist $row] \
             [file join $netlist_dir arcpf_cap_s$section.spice] * [arcpf::capacitor_netlist $row] \
+            [file join $netlist_dir arcpf_s$section.spice]     * [arcpf::section_netlist $row] \
             [file join $map_dir arcpf_cap_s$section.map]       # [arcpf::capacitor_map $row]]
         foreach {path mark text} $files {
             set channel [open $path w]

@@ -120,5 +120,5 @@ proc arcpf::draw_resistors {row} {
         -width [dict get $plan width] -unit_length [dict get $plan length] \
         -strings [dict get $plan strings] -rows [dict get $plan rows] \
         -dummies [dict get $plan dummies] -ports $arcpf::ports]
-    return [list [dict get $result width] [dict get $result height]]
+    return $result
 }

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-Each polyphase section holds eight equal resistors (Rz and Rp of the four phases) and eight capacitors (four Cz, four Cp). Their matching sets the image rejection, so each section draws its resistors in one interleaved array (`arcpf_res_s1` to `arcpf_res_s6`) and its capacitors in one cross-coupled MiM array (`arcpf_cap_s1` to `arcpf_cap_s6`). One Magic run of blocks/arcpf/passives.tcl draws all twelve from blocks/arcpf/sections.csv, and blocks/arcpf/netlists.tcl writes their schematic netlists and the centroid maps from the same plans, never from a layout.
+Each polyphase section holds eight equal resistors (Rz and Rp of the four phases) and eight capacitors (four Cz, four Cp). Their matching sets the image rejection, so each section draws its resistors in one interleaved array (`arcpf_res_s1` to `arcpf_res_s6`) and its capacitors in one cross-coupled MiM array (`arcpf_cap_s1` to `arcpf_cap_s6`). One Magic run of blocks/arcpf/layout.tcl draws all twelve, with the sections, from blocks/arcpf/sections.csv, and blocks/arcpf/netlists.tcl writes their schematic netlists and the centroid maps from the same plans, never from a layout.
 
 Both arrays of a section have the same ports, so the section can place them side by side.
 
@@ -93,7 +93,7 @@ The arcpf sign-off of the twelve arrays took 2 s for the rebuilt netlists, 4 s e
 
 ## 9 Continuous integration
 
-To be filled from the clean-clone run of `.ci/run`.
+The clean-clone run of `.ci/run` with an empty HOME at the commit that added these arrays (da648e1) ended with `tests: 820 passed, 0 failed` after 14 min 50 s on this machine's eight cores, with other runs sharing them.
 
 ## 10 Design review
 

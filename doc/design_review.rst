@@ -34,7 +34,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-5. The transistor-level carry search and ``ota_thd`` broke the CI budget.
      - low
      - The budget is built from run counts and every bench sets ``minutes``. Group C of the OTA is drawn as eight wide fingers, because 48 narrow ones made ``ota_thd`` take about nine minutes a corner on the extracted netlist.
-     - The OTA run times in doc/ota.md, Section 9 (``ota_startup`` 146 s at a 1 ns step, ``ota_thd`` 48 s, whole run 14 min 44 s on eight cores). The carry bench waits under ``unbuilt:carry``.
+     - The OTA run times in the inverter OTA datasheet, Section 9 (``ota_startup`` 146 s at a 1 ns step, ``ota_thd`` 48 s, whole run 14 min 44 s on eight cores). The carry bench waits under ``unbuilt:carry``.
    * - DR-6. One missed corner of ``irr_band`` would make every IRR fault fail without its fault.
      - medium
      - The IRR faults aim at ``irr_full``, judged at the typical corner only.
@@ -46,7 +46,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-8. Two arrays with full dummy rings exceeded the area rows of sections 3 to 6.
      - medium
      - One array a section holds all eight capacitors with a narrow capm dummy strip, and each area budget is written before the section is drawn.
-     - ``dowel::mim_array`` draws the strip, and the twelve arrays pass drc, lvs and pex in ``signoff run signoff/arcpf.toml``. The budgets in doc/passives.md, Section 5, miss every area row by 13 to 20 % before the sections are drawn, which the sections wait under ``unbuilt:arcpf_s1`` to ``unbuilt:arcpf_s6`` to settle.
+     - ``dowel::mim_array`` draws the strip, and the twelve arrays and the six sections pass drc, lvs and pex in ``signoff run signoff/arcpf.toml``. The budgets of the section passives datasheet (Section 5), written before the sections were drawn, and the drawn sections (active RC polyphase filter datasheet, Section 6, 18077 to 69118 um2) miss every stretch area row, listed under ``miss:area_s1`` to ``miss:area_s6``.
    * - S-1. A common-mode latch at power-up passes ``.op``, a differential kick and every IRR row.
      - high
      - The OTA ramps vdd from 0 V with no operating point, kicks the common mode both ways and needs every output within 50 mV after 20 us. A DC sweep counts the common-mode operating points of section 1's network.
@@ -66,7 +66,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - S-5. The filter's input level followed the trip point only in the bench.
      - high
      - Each section carries a replica inverter on a ``vcm`` port, and the cascade sources follow the extracted port. The OTA benches already take their source level from a replica of the unit inverter (benches/replica.inc).
-     - Waits under ``unbuilt:vcm_replica``.
+     - Every section draws a replica of the OTA's unit inverter on its ``vcm`` port (LVS in ``signoff run signoff/arcpf.toml``), and ``section_ac`` biases each extracted section from its own port. The active RC polyphase filter datasheet (Section 4) states that the driving stage must follow ``vcm``. The cascade's sources wait under ``unbuilt:cascade``.
    * - S-6. The 5 pF loads sat on section 6, an internal node, instead of the last section's outputs.
      - high
      - The loads go on section 5's outputs only, in the AC and transient runs.
@@ -82,7 +82,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - R-3. Replica and common-mode inverters of different L have trip points up to 100 mV apart.
      - medium
      - Groups A and B, CMFF, CMFB and the replica share one unit inverter and differ only in count.
-     - blocks/ota/ota.spice and blocks/ota/ota.tcl (nfet 0.84, pfet 2.52, l 0.5 um), held together by LVS in ``signoff run signoff/ota.toml``. The section replica waits under ``unbuilt:vcm_replica``.
+     - blocks/ota/ota.spice and blocks/ota/ota.tcl (nfet 0.84, pfet 2.52, l 0.5 um), held together by LVS in ``signoff run signoff/ota.toml``, and the section replica of the same unit, held by LVS in ``signoff run signoff/arcpf.toml``. ``section_ac`` prints ``vcm_offset_mv``, the largest distance of any section output from its own ``vcm`` with every input at ``vcm``: 1.21 mV on the extracted sections at typical.
    * - R-4. A power-up transient before every AC run broke the arcpf budget.
      - low
      - The power-up transient is a bench of its own at the 13 corners, and the AC bench carries the samples and faults.

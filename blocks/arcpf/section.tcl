@@ -123,13 +123,14 @@ proc arcpf::lanes {x count step} {
 # ------------------------------------------------------------
 #  Layout
 # ------------------------------------------------------------
-# Floorplan, south to north: the vss rail on metal5, the resistor array
-# under the middle of the capacitor array, clear of the risers,
-# a channel of one metal4 track a signal net, then the capacitor array
-# on the west and the OTA column on the east (the Q OTA above the
-# replica, the I OTA above it). Every drop into the channel is a metal3
-# wire at an x of its own. The capacitor array's top plates leave west
-# and its bottom plates east, next to the OTA inputs.
+# Floorplan, south to north: the vss rail on metal5, a channel of one
+# metal4 track a signal net, then the capacitor array on the west and
+# the OTA column on the east (the replica, the Q OTA above it and the I
+# OTA on top). The resistor array sits either under the channel, below
+# the middle of the capacitor array, or at the foot of the OTA column.
+# Every drop into the channel is a metal3 wire at an x of its own. The
+# capacitor array's top plates leave west and its bottom plates east,
+# next to the OTA inputs.
 proc arcpf::draw_section {row cap res} {
     variable ota_box
     variable ota_pins
@@ -171,38 +172,65 @@ proc arcpf::draw_section {row cap res} {
     # ------------------------------------------------------------
     set nets {i_p q_p i_n q_n vi_p vq_p vi_n vq_n oi_p oq_p oi_n oq_n}
     set cap_x 2.0
-    lassign [dict get $cap outer] outer_x0 - outer_x1
-    set res_x [dowel::snap [expr {$cap_x + ($outer_x0 + $outer_x1 - [dict get $res width]) / 2.0}]]
-    if {$res_x < $cap_x} {
-        set res_x $cap_x
+    set cap_w [dict get $cap width]
+    set cap_h [dict get $cap height]
+    set res_w [dict get $res width]
+    set res_h [dict get $res height]
+    set channel_h [expr {([llength $nets] - 1) * $pitch}]
+
+    # The resistor array goes under the capacitor array, or into the OTA
+    # column under the replica, whichever gives the smaller section.
+    set ring_box_w [expr {$ota_w + 2 * $ring_out}]
+    set stack_h [expr {$rep_h + 2 * $block_gap + 2 * ($ota_h + 2 * $ring_out)}]
+    set side_w [expr {$cap_x + $cap_w + 2 * $block_gap + 8 * $pitch + 2 * $strap + 6.0}]
+    set under_area [expr {($side_w + $ring_box_w) * ($rail_height + 1.0 + $res_h + 2 * $block_gap \
+        + $channel_h + max($cap_h, $stack_h))}]
+    set column_area [expr {($side_w + max($ring_box_w, $res_w)) * ($rail_height + 2 * $block_gap \
+        + $channel_h + max($cap_h, $res_h + $block_gap + $stack_h))}]
+    set res_in_column [expr {$column_area < $under_area}]
+
+    if {$res_in_column} {
+        set channel_y0 [expr {$rail_height + $block_gap}]
+    } else {
+        set res_y [expr {$rail_height + 1.0}]
+        set channel_y0 [expr {$res_y + $res_h + $block_gap}]
     }
-    set res_y [expr {$rail_height + 1.0}]
-    set channel_y0 [expr {$res_y + [dict get $res height] + $block_gap}]
     set track_y {}
     set index 0
     foreach net $nets {
         dict set track_y $net [dowel::snap [expr {$channel_y0 + $index * $pitch}]]
         incr index
     }
-    set channel_y1 [expr {$channel_y0 + ([llength $nets] - 1) * $pitch}]
+    set channel_y1 [expr {$channel_y0 + $channel_h}]
     set upper_y [expr {$channel_y1 + $block_gap}]
 
     set cap_y $upper_y
-    set cap_x1 [expr {$cap_x + [dict get $cap width]}]
+    set cap_x1 [expr {$cap_x + $cap_w}]
 
     # west lanes: I pins outer, Q pins inner, then the vdd strap
     set west_x0 [expr {$cap_x1 + $block_gap}]
     set west_lanes [lanes $west_x0 4 1]
     set vdd_x [expr {[lindex $west_lanes end] + $pitch + $strap / 2.0}]
-    set column_x0 [expr {$vdd_x + $strap / 2.0 + 1.6 + $ring_out}]
+    set slot_x0 [expr {$vdd_x + $strap / 2.0 + 1.6}]
+    set slot_w [expr {$res_in_column ? max($ring_box_w, $res_w) : $ring_box_w}]
+    set column_x0 [dowel::snap [expr {$slot_x0 + ($slot_w - $ring_box_w) / 2.0 + $ring_out}]]
     set ota_x [expr {$column_x0 - $ox0}]
     set column_x1 [expr {$column_x0 + $ota_w}]
-    set east_lanes [lanes [expr {$column_x1 + $ring_out + $block_gap}] 4 1]
+    set east_lanes [lanes [expr {$slot_x0 + $slot_w + $block_gap}] 4 1]
     set vss_x [expr {[lindex $east_lanes end] + $pitch + 1.6 + $strap / 2.0}]
 
-    # replica, then the Q OTA, then the I OTA, each OTA in its ring
+    # resistor array, then the replica, the Q OTA and the I OTA, each OTA
+    # in its ring
+    if {$res_in_column} {
+        set res_x [dowel::snap [expr {$slot_x0 + ($slot_w - $res_w) / 2.0}]]
+        set res_y $upper_y
+        set rep_y [expr {$res_y + $res_h + $block_gap}]
+    } else {
+        lassign [dict get $cap outer] outer_x0 - outer_x1
+        set res_x [dowel::snap [expr {max($cap_x, $cap_x + ($outer_x0 + $outer_x1 - $res_w) / 2.0)}]]
+        set rep_y $upper_y
+    }
     set rep_x [expr {($column_x0 + $column_x1 - $rep_w) / 2.0}]
-    set rep_y $upper_y
     set q_y [expr {$rep_y + $rep_h + $block_gap + $ring_out - $oy0}]
     set i_y [expr {$q_y + $ota_h + 2 * $ring_out + $block_gap}]
     set ota_y [dict create i $i_y q $q_y]
@@ -291,8 +319,9 @@ proc arcpf::draw_section {row cap res} {
                 error "arcpf::draw_section: section $section has no free x on the $net track of $res_cell"
             }
             dowel::via -from m2 -to m3 -at [list $x $y]
+            set ty [dict get $track_y $net]
             paint_box m3 [expr {$x - $wire / 2.0}] $y [expr {$x + $wire / 2.0}] \
-                   [expr {[dict get $track_y $net] + $track / 2.0}]
+                   [expr {$ty > $y ? $ty + $track / 2.0 : $ty - $track / 2.0}]
             lappend drops [list $net $x]
             lappend used $x
         }
@@ -329,11 +358,23 @@ proc arcpf::draw_section {row cap res} {
         set rail_x1 [expr {$vss_x + $strap / 2.0 + 1.0}]
         paint_box m5 0 0 $rail_x1 $rail_height
 
-        # resistor array ring, up to the rail at three places
-        lassign [shift [dict get $res pins vss] $res_x $res_y] x0 y0 x1 y1
-        paint_box m1 $x0 [expr {$rail_height / 2.0 - 0.8}] $x1 $y1
-        foreach fraction {0.15 0.5 0.85} {
-            via m1 m5 [dowel::snap [expr {$x0 + $fraction * ($x1 - $x0)}]] [expr {$rail_height / 2.0}]
+        # resistor array ring, from its south side down to the rail, or in
+        # the column from its north side across to the vss strap
+        if {$res_in_column} {
+            set top [expr {$res_y + $res_h}]
+            set ring_y [expr {$top + 0.5}]
+            paint_box m1 $res_x [expr {$top - $ring_w}] [expr {$res_x + $res_w}] [expr {$ring_y + 0.5}]
+            foreach fraction {0.15 0.5 0.85} {
+                via m1 m5 [dowel::snap [expr {$res_x + $fraction * $res_w}]] $ring_y
+            }
+            paint_box m5 [expr {$res_x + 0.15 * $res_w - $strap / 2.0}] [expr {$ring_y - $strap / 2.0}] \
+                [expr {$vss_x + $strap / 2.0}] [expr {$ring_y + $strap / 2.0}]
+        } else {
+            lassign [shift [dict get $res pins vss] $res_x $res_y] x0 y0 x1 y1
+            paint_box m1 $x0 [expr {$rail_height / 2.0 - 0.8}] $x1 $y1
+            foreach fraction {0.15 0.5 0.85} {
+                via m1 m5 [dowel::snap [expr {$x0 + $fraction * ($x1 - $x0)}]] [expr {$rail_height / 2.0}]
+            }
         }
 
         # capacitor strip, from the middle of its south side down to the

@@ -51,7 +51,7 @@ Each cell's drawn size and its area by the LVS figure of `signoff run signoff/ar
 
 ## 5 Area budgets
 
-The budget of each section is the two arrays above, two OTAs with the section's tap rings, and a routing allowance of 10 % of that sum. The OTA measures 51.71 by 27.96 um (doc/ota.md, Section 3), and a ring of 0.29 um at a 0.5 um gap makes each instance about 53.3 by 29.6 um, 1576 um2.
+The budget of each section is the two arrays above, two OTAs with the section's tap rings, and a routing allowance of 10 % of that sum. The OTA measures 51.71 by 27.96 um (inverter OTA datasheet, Section 3), and a ring of 0.29 um at a 0.5 um gap was taken to make each instance about 53.3 by 29.6 um, 1576 um2. The drawn sections use a 0.6 um gap over the OTA cell's full box (51.96 by 28.21 um), 1612 um2 an instance, and the active RC polyphase filter datasheet, Section 6, gives their areas.
 
 | Section | Capacitors | Resistors | Two OTAs with rings | Routing | Budget | Area row | Over the row |
 |---|---|---|---|---|---|---|---|

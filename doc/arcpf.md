@@ -63,7 +63,7 @@ The replica is one diode-connected copy of the OTA's unit inverter (nfet 0.84 um
 
 ## 6 Section layout
 
-From south to north a section holds a metal5 vss rail, a channel of one metal4 track for each of the twelve signal nets, and above it the capacitor array on the west with the OTA column on the east. The column holds the replica, the Q OTA and the I OTA, each OTA inside a p+ tap ring on vss that the section script draws, 0.6 um from the OTA cell. The resistor array sits under the channel, below the capacitor array, or at the foot of the OTA column, whichever gives the smaller section (the column in sections 3 to 6). Every net reaches the channel on a metal3 drop at an x of its own. The capacitor bottom plates leave the array on its east side, next to the OTA inputs, and the top plates on the west. vdd runs on a metal5 strap west of the OTAs into each OTA's metal4 strap, and vss on a metal5 strap east of them into each OTA's metal5 bar and the rings.
+From south to north a section holds a metal5 vss rail, a channel of one metal4 track for each of the twelve signal nets, and above it the capacitor array on the west with the OTA column on the east. The column holds the replica, the Q OTA and the I OTA, each OTA inside a p+ tap ring on vss that the section script draws, 0.6 um from the OTA cell. The resistor array sits under the channel, below the capacitor array, or at the foot of the OTA column, whichever gives the smaller section (the column in sections 2 to 6). Every net reaches the channel on a metal3 drop at an x of its own. The capacitor bottom plates leave the array on its east side, next to the OTA inputs, and the top plates on the west. vdd runs on a metal5 strap west of the OTAs into each OTA's metal4 strap, and vss on a metal5 strap east of them into each OTA's metal5 bar and the rings.
 
 The sizes and areas below are from `signoff run signoff/arcpf.toml` (figure `arcpf_sN.area_um2`). The area rows are stretch rows, and every section misses its row.
 
@@ -76,7 +76,16 @@ The sizes and areas below are from `signoff run signoff/arcpf.toml` (figure `arc
 | 5 | 264.7 x 202.3 | 53564 | 31000 | 25984 | 4735 | 3223 | 19622 |
 | 6 | 298.2 x 231.8 | 69118 | 52000 | 43609 | 7453 | 3223 | 14833 |
 
-Each OTA with its ring takes 53.74 by 29.99 um. The arrays and the two OTAs alone already exceed the rows of all six sections (8894, 10738, 14992, 22155, 33942 and 54285 um2), as the budgets of the section passives datasheet (Section 5) showed before any section was drawn. The rest is the bounding box around blocks of different heights, the channel (about 11 um high across the section), the lanes and straps beside the OTAs (about 24 um wide) and the replica. In sections 1 and 2 the OTA column is taller than the capacitor array, and in sections 3 to 6 the column with the resistor array is taller, so part of the width above the capacitor array stays empty.
+Each OTA with its ring takes 53.74 by 29.99 um. The arrays and the two OTAs alone already exceed the rows of all six sections (8894, 10738, 14992, 22155, 33942 and 54285 um2), as the budgets of the section passives datasheet (Section 5) showed before any section was drawn. The rest is the bounding box around blocks of different heights, the channel (about 11 um high across the section), the lanes and straps beside the OTAs (about 24 um wide) and the replica. In section 1 the OTA column is taller than the capacitor array, and in sections 2 to 6 the column with the resistor array is taller, so part of the width above the capacitor array stays empty.
+
+Two floorplans were signed off, each with drc, lvs and pex passing, and the table below records their areas in um2. A first drawing with the rings 0.5 um from the OTA cell failed psdm.1 and is not counted.
+
+| Floorplan | Section 1 | Section 2 | Section 3 | Section 4 | Section 5 | Section 6 |
+|---|---|---|---|---|---|---|
+| resistor array under the capacitor array in every section | 18077 | 21908 | 31388 | 47178 | 56286 | 99227 |
+| resistor array in the OTA column where that is smaller | 18077 | 21501 | 28874 | 38025 | 53564 | 69118 |
+
+The MiM unit plans were ranked once more, with the unit spacing measured on the first arrays, before any section was drawn, which took section 6's capacitor array from 44114 to 43609 um2 (section passives datasheet, Section 5). No further floorplan can reach a row, because the blocks alone exceed every row.
 
 ## 7 Section bench
 
@@ -114,7 +123,7 @@ The planted faults of the sections are listed below.
 
 The arcpf sign-off of the six sections, the twelve arrays and the OTA took 10 s for the rebuilt netlists, 15 s each for lvs and pex, 116 s for drc, 44 s for the benches and 26 s for the four faults on this machine's eight cores. The clean-clone run of `.ci/run` is given below.
 
-Filled in from the clean-clone run of `.ci/run` below.
+The clean-clone run of `.ci/run` with an empty HOME at commit 2e3e993 ended with `tests: 899 passed, 0 failed` after 17 min 51 s on this machine's eight cores, of which `make test` took 1052 s.
 
 ## 10 Design review
 

@@ -93,7 +93,7 @@ The arcpf sign-off of the twelve arrays took 2 s for the rebuilt netlists, 4 s e
 
 ## 9 Continuous integration
 
-The clean-clone run of `.ci/run` with an empty HOME at the commit that added these arrays (da648e1) ended with `tests: 820 passed, 0 failed` after 14 min 50 s on this machine's eight cores, with other runs sharing them.
+The clean-clone run of `.ci/run` with an empty HOME at the commit that added these arrays (da648e1) ended with `tests: 820 passed, 0 failed` after 14 min 50 s on this machine's eight cores, with other runs sharing them. At commit 2e3e993, with the six sections added, it ended with `tests: 899 passed, 0 failed` after 17 min 51 s.
 
 ## 10 Design review
 

@@ -9,6 +9,9 @@
 # "centroid: PASS CELL" or "centroid: FAIL CELL: reason". Callers must
 # look for the PASS line, because Magic's exit status is not trusted.
 
+# Shared file and rectangle procedures
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+
 namespace eval centroid {
     variable limit_um  0.01
     variable mim_model sky130_fd_pr__cap_mim_m3_1
@@ -18,35 +21,12 @@ namespace eval centroid {
 # ------------------------------------------------------------
 #  Map
 # ------------------------------------------------------------
-proc centroid::plural {count word} {
-    if {$count == 1} {
-        return "1 $word"
-    }
-    return "$count ${word}s"
-}
-
-proc centroid::read_text {path what} {
-    if {$path eq ""} {
-        error "no $what given"
-    }
-    if {![file exists $path]} {
-        error "$what $path does not exist"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$what $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Returns a dict with cell, dummies (nets) and capacitors (a list of
 # name top bottom). Every line must parse. A pair line (DAC bit 0 with
 # its terminating unit) is not read yet and fails as unparsed.
 proc centroid::read_map {path} {
     variable name_pattern
-    set text [read_text $path map]
+    set text [shapes::read_text $path map]
 
     set cells {}
     set dummies {}
@@ -125,49 +105,13 @@ proc centroid::read_map {path} {
 # ------------------------------------------------------------
 #  Layout
 # ------------------------------------------------------------
-# Rectangles of the given layers in a saved .mag file, in internal
-# units. Magic writes a file in lambda when every coordinate allows it,
-# and in smaller steps under a magscale line otherwise, so each file is
-# scaled by its own header. tech lambda gives the internal units per
-# lambda as a ratio.
-proc centroid::mag_rects {path layers} {
-    lassign [tech lambda] lambda_a lambda_b
-    set numerator 1
-    set denominator 1
-    set rects {}
-    set section ""
-    foreach line [split [read_text $path "flattened layout"] \n] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            continue
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            continue
-        }
-        if {$section in $layers && [string match "rect *" $line]} {
-            set values [lrange $line 1 end]
-            if {[llength $values] != 4} {
-                error "$path: unparsed line '$line'"
-            }
-            set rect {}
-            foreach value $values {
-                if {![string is integer -strict $value]} {
-                    error "$path: unparsed line '$line'"
-                }
-                lappend rect [expr {$value * $numerator * $lambda_b / double($denominator * $lambda_a)}]
-            }
-            lappend rects $rect
-        }
-    }
-    return $rects
-}
-
 # Returns {x y top bottom} for every MiM device in an .ext file. The
 # first quoted field is the substrate, then the capm (top) node and the
 # metal3 (bottom) node.
 proc centroid::ext_devices {path} {
     variable mim_model
     set devices {}
-    foreach line [split [read_text $path extraction] \n] {
+    foreach line [split [shapes::read_text $path extraction] \n] {
         if {![string match "device *" $line]} {
             continue
         }
@@ -190,7 +134,7 @@ proc centroid::ext_devices {path} {
 # labels only, and extracts it. Returns {scale rects devices}, where
 # scale is um per internal unit.
 proc centroid::read_layout {layout cell work} {
-    read_text $layout layout
+    shapes::read_text $layout layout
     if {[cellname list exists $cell] ne "0"} {
         error "cell $cell is loaded already"
     }
@@ -229,7 +173,7 @@ proc centroid::read_layout {layout cell work} {
 
     # mimcapcontact replaces mimcap where it is painted, so the capm
     # area is the two layers together.
-    set rects [mag_rects [file join $work $flat.mag] {mimcap mimcapcontact}]
+    set rects [shapes::mag_rects [file join $work $flat.mag] {mimcap mimcapcontact}]
     set devices [ext_devices [file join $work $flat.ext]]
     return [list $scale $rects $devices]
 }
@@ -237,86 +181,11 @@ proc centroid::read_layout {layout cell work} {
 # ------------------------------------------------------------
 #  Geometry
 # ------------------------------------------------------------
-# Two rectangles belong to one region when they overlap or share an
-# edge of some length. A shared corner alone does not connect.
-proc centroid::joined {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    set x_overlap [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
-    set y_overlap [expr {min($ay1, $by1) - max($ay0, $by0)}]
-    return [expr {($x_overlap > 0 && $y_overlap >= 0) || ($x_overlap >= 0 && $y_overlap > 0)}]
-}
-
-# Keys of the coarse grid squares that a rectangle touches, so that
-# only near rectangles are ever compared
-proc centroid::squares {rect} {
-    set size 2000.0
-    lassign $rect x0 y0 x1 y1
-    set keys {}
-    set last_column [expr {int(floor($x1 / $size))}]
-    set last_row [expr {int(floor($y1 / $size))}]
-    for {set column [expr {int(floor($x0 / $size))}]} {$column <= $last_column} {incr column} {
-        for {set row [expr {int(floor($y0 / $size))}]} {$row <= $last_row} {incr row} {
-            lappend keys $column,$row
-        }
-    }
-    return $keys
-}
-
-proc centroid::root {parents index} {
-    while {[lindex $parents $index] != $index} {
-        set index [lindex $parents $index]
-    }
-    return $index
-}
-
 # Groups rectangles into connected regions. Returns {regions squares}:
 # one dict a region (rects, area, x, y in internal units), and for
 # every grid square the pairs {region rect} that touch it.
 proc centroid::regions {rects} {
-    set count [llength $rects]
-    set parents {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend parents $index
-    }
-
-    set members [dict create]
-    set index 0
-    foreach rect $rects {
-        foreach key [squares $rect] {
-            dict lappend members $key $index
-        }
-        incr index
-    }
-
-    dict for {key indices} $members {
-        foreach first $indices {
-            foreach second $indices {
-                if {$second <= $first || ![joined [lindex $rects $first] [lindex $rects $second]]} {
-                    continue
-                }
-                set root_first [root $parents $first]
-                set root_second [root $parents $second]
-                if {$root_first != $root_second} {
-                    lset parents $root_second $root_first
-                }
-            }
-        }
-    }
-
-    # Number the regions
-    set numbers [dict create]
-    set groups {}
-    for {set index 0} {$index < $count} {incr index} {
-        set root [root $parents $index]
-        if {![dict exists $numbers $root]} {
-            dict set numbers $root [llength $groups]
-            lappend groups {}
-        }
-        set number [dict get $numbers $root]
-        lset groups $number [concat [lindex $groups $number] [list [lindex $rects $index]]]
-    }
-
+    set groups [shapes::regions $rects]
     set regions {}
     set squares [dict create]
     set number 0
@@ -330,7 +199,7 @@ proc centroid::regions {rects} {
             set area [expr {$area + $piece}]
             set sum_x [expr {$sum_x + $piece * ($x0 + $x1) / 2.0}]
             set sum_y [expr {$sum_y + $piece * ($y0 + $y1) / 2.0}]
-            foreach key [squares $rect] {
+            foreach key [shapes::squares $rect] {
                 dict lappend squares $key [list $number $rect]
             }
         }
@@ -345,7 +214,7 @@ proc centroid::regions {rects} {
 # With the upper and right edges left out, that point lies in exactly
 # one region.
 proc centroid::region_at {squares x y} {
-    set key [lindex [squares [list $x $y $x $y]] 0]
+    set key [lindex [shapes::squares [list $x $y $x $y]] 0]
     if {![dict exists $squares $key]} {
         return -1
     }
@@ -473,7 +342,7 @@ proc centroid::judge {map units} {
         }
         set offset [expr {hypot($part_x / $part_area - $center_x, $part_y / $part_area - $center_y)}]
         lappend lines [format "centroid: %-8s %9s  offset %.5f um" \
-            $name [plural [llength $members($name)] unit] $offset]
+            $name [shapes::plural [llength $members($name)] unit] $offset]
         if {$offset > $limit_um + 1e-9} {
             incr past
         }
@@ -486,7 +355,7 @@ proc centroid::judge {map units} {
     if {[llength $strays]} {
         set first [lindex $strays 0]
         lappend lines [format "centroid: FAIL %s: %s of no capacitor, the first at %.3f %.3f um (top %s, bottom %s)" \
-            $cell [plural [llength $strays] unit] [dict get $first x] [dict get $first y] \
+            $cell [shapes::plural [llength $strays] unit] [dict get $first x] [dict get $first y] \
             [dict get $first top] [dict get $first bottom]]
         return [list 1 $lines]
     }
@@ -496,7 +365,7 @@ proc centroid::judge {map units} {
     }
     if {$past} {
         lappend lines [format "centroid: FAIL %s: %s is %.5f um off the array centroid, limit %s um, %d of %s past it" \
-            $cell $worst $worst_offset $limit_um $past [plural [llength [dict get $map capacitors]] capacitor]]
+            $cell $worst $worst_offset $limit_um $past [shapes::plural [llength [dict get $map capacitors]] capacitor]]
         return [list 1 $lines]
     }
     lappend lines "centroid: PASS $cell"

@@ -11,33 +11,26 @@
 # holds what is left to its sections.csv value. The last line is
 # "mim_overlap: PASS ..." or "mim_overlap: FAIL reason".
 
+# Shared file and rectangle procedures
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+
 namespace eval mim_overlap {
     variable limit_pct 2.0
 }
 
+# ------------------------------------------------------------
+#  Inputs
+# ------------------------------------------------------------
 # A plain decimal above zero, never NaN or Inf
 proc mim_overlap::positive {value} {
     return [expr {[regexp {^[+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
         && $value > 0}]
 }
 
-# ------------------------------------------------------------
-#  Inputs
-# ------------------------------------------------------------
-proc mim_overlap::read_text {path what} {
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$what $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Capacitor lines of the bench log: a dict of section to name to farad
 proc mim_overlap::read_log {path} {
     set values {}
-    foreach line [split [read_text $path "run log"] \n] {
+    foreach line [split [shapes::read_text $path "run log"] \n] {
         if {![regexp {^section (\d+) (c[zp]_[iq][pn]): (\S+) F$} $line -> section name value]} {
             if {[regexp {^section \d+ c} $line]} {
                 error "$path: unparsed line '$line'"
@@ -59,7 +52,7 @@ proc mim_overlap::read_log {path} {
 # {count w l}
 proc mim_overlap::read_units {path} {
     set units {}
-    foreach line [split [read_text $path netlist] \n] {
+    foreach line [split [shapes::read_text $path netlist] \n] {
         if {[regexp {^\* (c[zp]_[iq][pn]), (\S+) units of (\S+) by (\S+) um} $line -> name count w l]} {
             foreach value [list $count $w $l] {
                 if {![positive $value]} {
@@ -143,7 +136,7 @@ proc mim_overlap::lone_unit {w l work} {
     ext2spice cthresh 0
     ext2spice -o [file join $work $cell.spice]
     set found {}
-    foreach line [split [read_text [file join $work $cell.spice] "lone unit netlist"] \n] {
+    foreach line [split [shapes::read_text [file join $work $cell.spice] "lone unit netlist"] \n] {
         set fields [regexp -all -inline {\S+} $line]
         if {[string match C* [lindex $fields 0]] && [llength $fields] >= 4
                 && "VSUBS" ni [lrange $fields 1 2]} {

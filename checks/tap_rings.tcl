@@ -10,6 +10,9 @@
 # trusted. Magic replaces the Tcl commands array and flush with its
 # own, so neither is used here.
 
+# Shared file and rectangle procedures
+source [file join [file dirname [file normalize [info script]]] shapes.tcl]
+
 namespace eval tap_rings {
     variable tech       sky130A
     variable ota_cell   ota
@@ -20,40 +23,13 @@ namespace eval tap_rings {
 # ------------------------------------------------------------
 #  Files
 # ------------------------------------------------------------
-proc tap_rings::plural {count word} {
-    if {$count == 1} {
-        return "1 $word"
-    }
-    return "$count ${word}s"
-}
-
-proc tap_rings::check_file {path what} {
-    if {$path eq ""} {
-        error "no $what given"
-    }
-    if {![file exists $path]} {
-        error "$what $path does not exist"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$what $path cannot be read"
-    }
-}
-
-proc tap_rings::read_text {path what} {
-    check_file $path $what
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # Magic reports a broken GDS file on its console and reads on, so a
 # file cut short could still yield the top cell. The record chain is
 # walked here first: a HEADER record, lengths of at least four even
 # bytes that end inside the file, known record types, and an ENDLIB
 # record followed by nothing but zero padding.
 proc tap_rings::check_gds {path} {
-    check_file $path layout
+    shapes::check_file $path layout
     set channel [open $path rb]
     set data [read $channel]
     close $channel
@@ -85,48 +61,6 @@ proc tap_rings::check_gds {path} {
     if {[string trimright [string range $data $position end] \x00] ne ""} {
         error "layout $path holds data after its ENDLIB record"
     }
-}
-
-# Rectangles of the given layers in a saved .mag file, in internal
-# units. Magic writes a file in lambda when every coordinate allows it,
-# and in smaller steps under a magscale line otherwise, so each file is
-# scaled by its own header. tech lambda gives the internal units per
-# lambda as a ratio. A coordinate that does not land on the internal
-# grid is refused, because the geometry below compares exactly.
-proc tap_rings::mag_rects {path layers} {
-    lassign [tech lambda] lambda_a lambda_b
-    set numerator 1
-    set denominator 1
-    set rects {}
-    set section ""
-    foreach line [split [read_text $path "flattened layout"] \n] {
-        if {[regexp {^magscale (\d+) (\d+)$} $line -> numerator denominator]} {
-            continue
-        }
-        if {[regexp {^<< (\S+) >>$} $line -> section]} {
-            continue
-        }
-        if {$section in $layers && [string match "rect *" $line]} {
-            set values [regexp -all -inline {\S+} [string range $line 5 end]]
-            if {[llength $values] != 4} {
-                error "$path: unparsed line '$line'"
-            }
-            set rect {}
-            foreach value $values {
-                if {![string is integer -strict $value]} {
-                    error "$path: unparsed line '$line'"
-                }
-                set scaled [expr {$value * $numerator * $lambda_b}]
-                set divisor [expr {$denominator * $lambda_a}]
-                if {$scaled % $divisor} {
-                    error "$path: line '$line' is off the internal grid"
-                }
-                lappend rect [expr {$scaled / $divisor}]
-            }
-            lappend rects $rect
-        }
-    }
-    return $rects
 }
 
 # ------------------------------------------------------------
@@ -232,7 +166,7 @@ proc tap_rings::read_layout {layout cell work} {
     }
 
     set scale [expr {[magic::i2u 1000000] / 1000000.0}]
-    set rects [mag_rects [file join $work $flat.mag] $tap_layers]
+    set rects [shapes::mag_rects [file join $work $flat.mag] $tap_layers]
     return [list $scale $instances $rects $flat]
 }
 
@@ -355,86 +289,6 @@ proc tap_rings::strips {rects} {
     return $strips
 }
 
-# Two rectangles belong to one region when they overlap or share an
-# edge of some length. A shared corner alone does not connect.
-proc tap_rings::joined {a b} {
-    lassign $a ax0 ay0 ax1 ay1
-    lassign $b bx0 by0 bx1 by1
-    set x_overlap [expr {min($ax1, $bx1) - max($ax0, $bx0)}]
-    set y_overlap [expr {min($ay1, $by1) - max($ay0, $by0)}]
-    return [expr {($x_overlap > 0 && $y_overlap >= 0) || ($x_overlap >= 0 && $y_overlap > 0)}]
-}
-
-# Keys of the coarse grid squares that a rectangle touches, so that
-# only near rectangles are ever compared
-proc tap_rings::squares {rect} {
-    set size 2000
-    lassign $rect x0 y0 x1 y1
-    set keys {}
-    set last_column [expr {$x1 / $size}]
-    set last_row [expr {$y1 / $size}]
-    for {set column [expr {$x0 / $size}]} {$column <= $last_column} {incr column} {
-        for {set row [expr {$y0 / $size}]} {$row <= $last_row} {incr row} {
-            lappend keys $column,$row
-        }
-    }
-    return $keys
-}
-
-proc tap_rings::root {parents index} {
-    while {[lindex $parents $index] != $index} {
-        set index [lindex $parents $index]
-    }
-    return $index
-}
-
-# Groups rectangles into connected regions, one list of rectangles a
-# region, in order of their first rectangle
-proc tap_rings::regions {rects} {
-    set count [llength $rects]
-    set parents {}
-    for {set index 0} {$index < $count} {incr index} {
-        lappend parents $index
-    }
-
-    set members [dict create]
-    set index 0
-    foreach rect $rects {
-        foreach key [squares $rect] {
-            dict lappend members $key $index
-        }
-        incr index
-    }
-
-    dict for {key indices} $members {
-        foreach first $indices {
-            foreach second $indices {
-                if {$second <= $first || ![joined [lindex $rects $first] [lindex $rects $second]]} {
-                    continue
-                }
-                set root_first [root $parents $first]
-                set root_second [root $parents $second]
-                if {$root_first != $root_second} {
-                    lset parents [expr {max($root_first, $root_second)}] [expr {min($root_first, $root_second)}]
-                }
-            }
-        }
-    }
-
-    set numbers [dict create]
-    set groups {}
-    for {set index 0} {$index < $count} {incr index} {
-        set root [root $parents $index]
-        if {![dict exists $numbers $root]} {
-            dict set numbers $root [llength $groups]
-            lappend groups {}
-        }
-        set number [dict get $numbers $root]
-        lset groups $number [concat [lindex $groups $number] [list [lindex $rects $index]]]
-    }
-    return $groups
-}
-
 proc tap_rings::bbox {rects} {
     lassign [lindex $rects 0] x0 y0 x1 y1
     foreach rect $rects {
@@ -524,7 +378,7 @@ proc tap_rings::encloses {rects box} {
 # around several OTAs encloses each of them.
 proc tap_rings::rings {instances rects} {
     set boxes [lmap instance $instances {lindex $instance 1}]
-    set regions [regions [strips [outside $rects $boxes]]]
+    set regions [shapes::regions [strips [outside $rects $boxes]]]
     set result {}
     foreach box $boxes {
         set around {}
@@ -593,7 +447,7 @@ proc tap_rings::judge {cell instances nets scale} {
     }
 
     if {[llength $failing]} {
-        lappend lines "tap_rings: FAIL $cell: $first, [llength $failing] of [plural [llength $instances] {OTA instance}] failing"
+        lappend lines "tap_rings: FAIL $cell: $first, [llength $failing] of [shapes::plural [llength $instances] {OTA instance}] failing"
         return [list 1 $lines]
     }
     lappend lines "tap_rings: PASS $cell"

@@ -56,23 +56,41 @@ proc dowel::in_new_cell {name body} {
     load $previous
 }
 
-# Bounding box in um of the paint of one layer in the edit cell
-proc dowel::paint_bbox {layer} {
+# Bounding box in um of the paint of one layer in the edit cell, or in
+# the part of it inside rect
+proc dowel::paint_bbox {layer {rect {}}} {
     select clear
-    box values -10000um -10000um 10000um 10000um
+    if {$rect eq {}} {
+        box values -10000um -10000um 10000um 10000um
+        set where [cellname list window]
+    } else {
+        set_box $rect
+        set where "{$rect} of [cellname list window]"
+    }
     select area $layer
     set found [llength [lindex [what -list] 0]]
-    set rect [select bbox]
+    set box [select bbox]
     select clear
     box values 0 0 0 0
     if {!$found} {
-        error "no $layer paint in [cellname list window]"
+        error "no $layer paint in $where"
     }
     set result {}
-    foreach value $rect {
+    foreach value $box {
         lappend result [snap [magic::i2u $value]]
     }
     return $result
+}
+
+# Width and height in um of a cell's bounding box
+proc dowel::cell_size {cell} {
+    set previous [cellname list window]
+    load $cell
+    select top cell
+    set size [list [snap [magic::i2u [box width]]] [snap [magic::i2u [box height]]]]
+    select clear
+    load $previous
+    return $size
 }
 
 # Places a cell with its origin at x y

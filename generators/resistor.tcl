@@ -33,25 +33,6 @@ proc dowel::resistor_kit_params {width length nx m} {
         [dict create w $width l $length nx $nx m $m guard 0]]
 }
 
-# Bounding box in um of one layer's paint inside rect of the edit cell
-proc dowel::resistor_paint_in {layer rect} {
-    select clear
-    set_box $rect
-    select area $layer
-    set found [llength [lindex [what -list] 0]]
-    set box [select bbox]
-    select clear
-    box values 0 0 0 0
-    if {!$found} {
-        error "no $layer paint in {$rect} of [cellname list window]"
-    }
-    set result {}
-    foreach value $box {
-        lappend result [snap [magic::i2u $value]]
-    }
-    return $result
-}
-
 # Outline and head metal of one unit about its origin, and the column and
 # row pitch of the kit's own two by two array, so no spacing is typed here.
 proc dowel::resistor_shape {width length scratch} {
@@ -60,8 +41,8 @@ proc dowel::resistor_shape {width length scratch} {
         ::sky130::${device}_draw [resistor_kit_params $width $length 1 1]
         set outline [paint_bbox xpc]
         lassign $outline x0 y0 x1 y1
-        set top [resistor_paint_in m1 [list $x0 0 $x1 $y1]]
-        set bottom [resistor_paint_in m1 [list $x0 $y0 $x1 0]]
+        set top [paint_bbox m1 [list $x0 0 $x1 $y1]]
+        set bottom [paint_bbox m1 [list $x0 $y0 $x1 0]]
     }
     cellname delete $scratch
 

@@ -43,13 +43,7 @@ proc refused {command} {
 
 # Size of the top cell's bounding box in um
 proc cell_size {cell} {
-    set previous [cellname list window]
-    load $cell
-    select top cell
-    set size [list [dowel::snap [magic::i2u [box width]]] [dowel::snap [magic::i2u [box height]]]]
-    select clear
-    load $previous
-    return $size
+    return [dowel::cell_size $cell]
 }
 
 # Layers painted anywhere in a cell

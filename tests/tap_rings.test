@@ -422,7 +422,7 @@ proc trs_mag {lines} {
     set channel [open $path w]
     puts $channel [join $lines \n]
     close $channel
-    if {[catch {tap_rings::mag_rects $path {psubdiff psubdiffcont}} result]} {
+    if {[catch {shapes::mag_rects $path {psubdiff psubdiffcont}} result]} {
         return [string map [list $path MAG] $result]
     }
     return $result
@@ -451,7 +451,7 @@ test trs-mag-5 {a coordinate off the internal grid fails} {
 } {MAG: line 'rect 1 2 3 4' is off the internal grid}
 
 test trs-mag-6 {a missing file fails} -body {
-    tap_rings::mag_rects [file join $trs_dir none.mag] psubdiff
+    shapes::mag_rects [file join $trs_dir none.mag] psubdiff
 } -returnCodes error -result "flattened layout [file join $trs_dir none.mag] does not exist"
 
 # ------------------------------------------------------------
@@ -505,7 +505,7 @@ test trs-geo-10 {strips of an L} {
 } {{0 0 10 2} {0 2 2 10}}
 
 test trs-geo-11 {regions split at a corner and join along an edge} {
-    tap_rings::regions {{0 0 2 2} {2 2 4 4} {4 0 6 2} {2 0 4 1}}
+    shapes::regions {{0 0 2 2} {2 2 4 4} {4 0 6 2} {2 0 4 1}}
 } {{{0 0 2 2} {4 0 6 2} {2 0 4 1}} {{2 2 4 4}}}
 
 test trs-geo-12 {tap inside every OTA box is dropped} {

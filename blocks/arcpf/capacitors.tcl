@@ -164,7 +164,7 @@ proc arcpf::capacitor_plan {row {unit {}}} {
 proc arcpf::capacitor_netlist {row {unit {}}} {
     set plan [capacitor_plan $row $unit]
     set cell [dict get $plan cell]
-    set counts [map_counts [dict get $plan map]]
+    set counts [dowel::map_counts [dict get $plan map]]
     set lines [list ".subckt $cell [join $arcpf::ports]"]
     foreach {name top bottom} [dict get $plan nets] {
         set w [dict get $plan unit_w $name]
@@ -177,16 +177,6 @@ proc arcpf::capacitor_netlist {row {unit {}}} {
     }
     lappend lines ".ends $cell"
     return "[join $lines \n]\n"
-}
-
-proc arcpf::map_counts {map} {
-    set counts {}
-    foreach line $map {
-        foreach name $line {
-            dict incr counts $name
-        }
-    }
-    return $counts
 }
 
 # The centroid check's map of one array

@@ -29,7 +29,9 @@ namespace eval arcpf {
     # diode-connected replica that drives vcm
     variable replica {0.84 2.52 0.50}
 
-    # Wiring (um)
+    # Wiring (um). A drop is as wide as a via3 with its metal margin. The
+    # rings keep 0.6 um from the OTA cell, because at 0.5 um their psdm
+    # came within 0.38 um (psdm.1) of the OTA's own ring.
     variable wire        0.42
     variable track       0.50
     variable pitch       1.00
@@ -157,13 +159,13 @@ proc arcpf::draw_section {row cap res} {
     set ring_w [dowel::tap_ring_min_width p]
     set ring_out [expr {$ring_gap + $ring_w}]
 
+    # The replica cell is drawn for the first section and placed by all
+    lassign $replica wn wp l
+    set rep_options [list -cell arcpf_replica -wn $wn -wp $wp -l $l -fingers 1 -multiplier 1]
     if {![dowel::cell_exists arcpf_replica]} {
-        lassign $replica wn wp l
-        dowel::inverter -cell arcpf_replica -wn $wn -wp $wp -l $l -fingers 1 -multiplier 1
+        dowel::inverter {*}$rep_options
     }
-    set rep [dowel::inverter_plan [dowel::inverter_check \
-        [list -cell arcpf_replica -wn [lindex $replica 0] -wp [lindex $replica 1] \
-              -l [lindex $replica 2] -fingers 1 -multiplier 1]]]
+    set rep [dowel::inverter_plan [dowel::inverter_check $rep_options]]
     set rep_w [dict get $rep width]
     set rep_h [dict get $rep height]
 
@@ -450,11 +452,6 @@ proc arcpf::draw_section {row cap res} {
         }
     }
 
-    set previous [cellname list window]
-    load $cell
-    select top cell
-    set size [list [dowel::snap [magic::i2u [box width]]] [dowel::snap [magic::i2u [box height]]]]
-    select clear
-    load $previous
-    return [dict create width [lindex $size 0] height [lindex $size 1]]
+    lassign [dowel::cell_size $cell] width height
+    return [dict create width $width height $height]
 }

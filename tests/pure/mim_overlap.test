@@ -127,7 +127,12 @@ test log-empty {a log with no capacitor fails} {
 
 test log-missing {a missing log fails} {
     failure {mim_overlap::read_log [file join $work none.log]}
-} "run log [file join $work none.log] cannot be read"
+} "run log [file join $work none.log] does not exist"
+
+test log-folder {a folder in place of the log fails} {
+    file mkdir [file join $work folder.log]
+    failure {mim_overlap::read_log [file join $work folder.log]}
+} "run log [file join $work folder.log] cannot be read"
 
 # ------------------------------------------------------------
 #  Netlist unit lines
@@ -152,6 +157,6 @@ test units-garbled {a garbled size fails} {
 
 test units-missing {a missing netlist fails} {
     failure {mim_overlap::read_units [file join $work none.spice]}
-} "netlist [file join $work none.spice] cannot be read"
+} "netlist [file join $work none.spice] does not exist"
 
 cleanupTests

@@ -5,7 +5,7 @@
 Design review table
 ===================
 
-Every finding of the three reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review.
+Every finding of the four reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review, and C-1 and C-2 those of the review of the cascade plan.
 
 .. list-table::
    :header-rows: 1
@@ -18,11 +18,11 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-1. Doubling one Cp of section 6 could never fail image rejection with the cascade in the order 1 to 6.
      - high
      - The cascade runs in the order 6, 1, 2, 3, 4, 5. The fault doubles one Cp, and the all-four reading is an own case.
-     - benches/cascade_ideal.sp, run by tests/test_cascade_ideal.py in ``make test``: 36.90 dB nominal, 16.32 dB with one Cp doubled, 36.90 dB with all four. The faults on the drawn cascade wait under ``unbuilt:fault_double_cp6`` and ``unbuilt:double_cp6_all``.
+     - benches/cascade_ideal.sp, run by tests/test_cascade_ideal.py in ``make test``: 36.90 dB nominal, 16.27 dB with one Cp doubled, 36.90 dB with all four. On the extracted cascade (``cascade`` in ``signoff run signoff/arcpf.toml``) the fault ``double_cp6`` reads 15.30 dB against 33.24 dB clean. The own case ``double_cp6_all``, run by ``make test`` on the extracted cascade, keeps 33.36 dB and is listed under ``miss:double_cp6_all``.
    * - DR-2. Feedback to the opposite input was positive, and AC analysis at the metastable point hid it.
      - high
      - Feedback runs from outp to inp and from outn to inn. ``ota_ac`` prints the gain only when the differential phase lies within 10 degrees of 180, read at 10 Hz because the Miller pole of the OTA lies at 2.4 to 160 kHz.
-     - ``ota_ac`` at 13 corners in ``signoff run signoff/ota.toml``. The cascade transient waits under ``unbuilt:cascade_startup``.
+     - ``ota_ac`` at 13 corners in ``signoff run signoff/ota.toml``. The cascade bench prints how far every section output sits from its own ``vcm`` (row ``cascade_vcm``, see C-1). The cascade transient waits under ``unbuilt:cascade_startup``.
    * - DR-3. A comparison to half a unit failed a correct calculator, because the paper truncates some entries.
      - medium
      - Every entry is held to one unit in its last printed digit.
@@ -38,7 +38,7 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - DR-6. One missed corner of ``irr_band`` would make every IRR fault fail without its fault.
      - medium
      - The IRR faults aim at ``irr_full``, judged at the typical corner only.
-     - Waits under ``unbuilt:fault_double_cp6``, ``unbuilt:fault_swap_iq`` and ``unbuilt:fault_short_segment_irr``.
+     - The faults ``double_cp6``, ``swap_iq`` and ``short_segment_irr`` in ``signoff run signoff/arcpf.toml`` each run ``cascade`` at typical alone and fail ``irr_full`` (15.30, -48.08 and 23.45 dB), while the clean ``irr_band`` holds at all 13 corners (35.33 dB at worst, ss_1v71_m40).
    * - DR-7. A met row could be listed in signoff/pending again, and the locked wildcards would accept it.
      - high
      - signoff/met holds every met key, and a check fails when a pending row covers a met key or lies under one.
@@ -66,11 +66,11 @@ Every finding of the three reviews of the plan is listed below with its severity
    * - S-5. The filter's input level followed the trip point only in the bench.
      - high
      - Each section carries a replica inverter on a ``vcm`` port, and the cascade sources follow the extracted port. The OTA benches already take their source level from a replica of the unit inverter (benches/replica.inc).
-     - Every section draws a replica of the OTA's unit inverter on its ``vcm`` port (LVS in ``signoff run signoff/arcpf.toml``), and ``section_ac`` biases each extracted section from its own port. The active RC polyphase filter datasheet (Section 4) states that the driving stage must follow ``vcm``. The cascade's sources wait under ``unbuilt:cascade``.
+     - Every section draws a replica of the OTA's unit inverter on its ``vcm`` port (LVS in ``signoff run signoff/arcpf.toml``), ``section_ac`` biases each extracted section from its own port, and ``cascade`` drives section 6 from its extracted ``vcm`` (0.657 to 0.847 V over the 13 corners). The active RC polyphase filter datasheet (Section 4) states that the driving stage must follow ``vcm``.
    * - S-6. The 5 pF loads sat on section 6, an internal node, instead of the last section's outputs.
      - high
      - The loads go on section 5's outputs only, in the AC and transient runs.
-     - Waits under ``unbuilt:cascade``.
+     - benches/cascade.sp loads only section 5's four outputs with 5 pF. The stand-in cases of tests/cascade_cases.sh hold the whole deck, loads included, within 0.1 dB of benches/cascade_ideal.sp. The transient waits under ``unbuilt:cascade_startup``.
    * - R-1. Current moved into group C lowers the internal-node pole and the section loop's margin.
      - high
      - A MiM Miller capacitor from each internal node to its output sets the dominant pole, and group C carries most of the current. The OTA is sized in the loops of sections 1 and 6.
@@ -87,3 +87,11 @@ Every finding of the three reviews of the plan is listed below with its severity
      - low
      - The power-up transient is a bench of its own at the 13 corners, and the AC bench carries the samples and faults.
      - Waits under ``unbuilt:cascade_startup``.
+   * - C-1. A latch sets the power-up reference too, since ``.op`` falls back to source stepping, itself a slow ramp.
+     - high
+     - Every output is judged against its own section's ``vcm`` port. The AC bench holds its operating point to 50 mV of ``vcm`` as an own row.
+     - Row ``cascade_vcm`` at 13 corners in ``signoff run signoff/arcpf.toml``: 0.16 to 4.16 mV. tests/cascade_cases.sh holds the figure to a hand calculation on stand-ins with amplifier offsets, in both orders and just inside and past 50 mV. The power-up transient and the latching stand-ins wait under ``unbuilt:cascade_startup``.
+   * - C-2. Exact band edges doubled the operating points of every AC run.
+     - low
+     - One sweep of 50 points a decade from 0.1 MHz x 10^(-15/50), edges at 0.2 and 5 MHz interpolated in log frequency, band tests with a relative tolerance. ngspice 45 spreads a decade sweep evenly over floor(decades x 50) steps between start and stop, so a 20 MHz stop moved every point by up to 0.03 %. The stop is the grid point 19.95 MHz with a little to spare. The same probe found that ``meas`` leaves out a point lying exactly on ``to=``, which made benches/cascade_ideal.sp read 16.32 instead of 16.27 dB with one Cp6 doubled, and its windows now reach a hair past the edges.
+     - benches/cascade.sp checks 101 grid points from 0.1 to 10 MHz and one at 1 MHz before it prints. tests/cascade_cases.sh holds two stand-in cases whose least IRR lies exactly on the 10 MHz edge and on the interpolated 5 MHz edge, where the IRR 1/50 decade inside is 3.8 and 1.7 dB higher, to 0.1 dB of the ideal cascade. One run costs about 12 processor-seconds in the sign-off (active RC polyphase filter datasheet, Section 8.9).

@@ -4,7 +4,7 @@
 
 The filter is the six-section active RC polyphase filter of the Kitami paper (Section 2 and Section 6), scaled from a 1 to 100 MHz passband down to 0.1 to 10 MHz. Each section is a passive RC polyphase network of four Rz and four Cz, followed by two fully differential OTAs with Rp in parallel with Cp from each output to its input. Rz equals Rp in every section. The sections are cascaded in the order 6, 1, 2, 3, 4, 5, so that section 6, which has the largest elements and the best matching, sees the image sequence first.
 
-Each section is drawn as its own cell, `arcpf_s1` to `arcpf_s6`, from the OTA cell (inverter OTA datasheet) and the resistor and capacitor arrays (section passives datasheet). One Magic run of blocks/arcpf/layout.tcl draws the twelve arrays and the six sections from blocks/arcpf/sections.csv, and blocks/arcpf/netlists.tcl writes every schematic from the same table, never from a layout. The cascade of the drawn sections is not built yet, and its rows wait in signoff/pending.
+Each section is drawn as its own cell, `arcpf_s1` to `arcpf_s6`, from the OTA cell (inverter OTA datasheet) and the resistor and capacitor arrays (section passives datasheet). One Magic run of blocks/arcpf/layout.tcl draws the twelve arrays and the six sections from blocks/arcpf/sections.csv, and blocks/arcpf/netlists.tcl writes every schematic from the same table, never from a layout. The extracted sections are cascaded in ngspice by the bench `cascade` (Section 8), which carries the filter's image rejection rows.
 
 ## 2 Element values
 
@@ -27,17 +27,19 @@ The fault `k_for_m` (tests/faults/k_for_m.patch) passes the modulus where scipy 
 
 ## 3 Ideal cascade
 
-benches/cascade_ideal.sp cascades six sections with ideal inverting amplifiers, built from sections.csv, in the order 6, 1, 2, 3, 4, 5. One copy is driven with the wanted sequence (phases 0, 90, 180 and 270 degrees at i_p, q_p, i_n and q_n) and one with the image sequence, and the image rejection at each frequency is the ratio of the two outputs. The deck sweeps 0.1 to 10 MHz at 400 points a decade. tests/test_cascade_ideal.py runs it in `make test` and holds it against the calculator.
+benches/cascade_ideal.sp cascades six sections with ideal inverting amplifiers, built from sections.csv, in the order 6, 1, 2, 3, 4, 5. One copy is driven with the wanted sequence (phases 0, 90, 180 and 270 degrees at i_p, q_p, i_n and q_n) and one with the image sequence, and the image rejection at each frequency is the ratio of the two outputs. The deck sweeps 0.1 to 10 MHz at 400 points a decade. It reads the I output alone, and also both sequences of the output as the drawn cascade's bench does (Section 8). tests/test_cascade_ideal.py runs it in `make test` and holds it against the calculator, and tests/cascade_cases.sh holds the drawn cascade's bench against it on ideal stand-ins.
 
 The three cases of the design review's first finding gave the figures below, from that test's run of the deck.
 
-| Case | Least IRR, 0.1 to 10 MHz (dB) | Wanted gain, peak to peak (dB) | Held to |
-|---|---|---|---|
-| nominal | 36.9038 | 0.00089 | within 0.1 dB of As (36.9047 dB) |
-| one Cp of section 6 doubled | 16.316 | 0.234 | below 20 dB |
-| all four Cp of section 6 doubled | 36.9038 | 0.756 | within 0.1 dB of As |
+| Case | Least IRR, 0.1 to 10 MHz, I output (dB) | The same by sequences (dB) | Wanted gain, peak to peak (dB) | Held to |
+|---|---|---|---|---|
+| nominal | 36.9038 | 36.9038 | 0.00089 | within 0.1 dB of As (36.9047 dB) |
+| one Cp of section 6 doubled | 16.270 | 16.252 | 0.234 | below 20 dB |
+| all four Cp of section 6 doubled | 36.9038 | 36.9038 | 0.756 | within 0.1 dB of As |
 
-Doubling one Cp of section 6 unbalances I and Q at the cascade's input and costs about 20 dB of image rejection. Doubling all four moves the pole of every path alike, so the ratio of the two sequences is unchanged and only the passband tilts, by 0.76 dB. That case is the other reading of the specification's Cp6 fault and becomes the own case `double_cp6_all` once the cascade is drawn.
+The deck's `meas` windows reach a hair past 0.1 and 10 MHz, because `meas` leaves out a point that lies exactly on its `to=` frequency. With one Cp of section 6 doubled the least IRR lies on the 10 MHz edge, and the deck read 16.316 dB before this was found.
+
+Doubling one Cp of section 6 unbalances I and Q at the cascade's input and costs about 20 dB of image rejection. Doubling all four moves the pole of every path alike, so the ratio of the two sequences is unchanged and only the passband tilts, by 0.76 dB. That case is the other reading of the specification's Cp6 fault, and it is the own case `double_cp6_all` on the drawn cascade (Section 8.5).
 
 Figure 1 shows the wanted and image responses of the nominal ideal cascade, drawn by `python3 design/plot_arcpf.py cascade_ideal_nominal.txt doc/arcpf_ideal.png` from the file that the deck writes.
 
@@ -106,7 +108,162 @@ The own rows `section_image` (least attenuation, at least 30 dB, 32.75 dB) and `
 
 The comparison with the ideal sections is tested in `make test` on ideal stand-ins of the six cells (tests/cases/section_ac/cells.sp). The clean stand-ins give more than 100 dB and 0.0017 dB. I and Q swapped in section 3 gives below 0 dB and more than 200 dB of gain error, one Cz of section 1 doubled gives 13.06 dB, all four Cz of section 4 doubled 9.54 dB, and all four Cp of section 6 doubled 6.01 dB of gain error, so a swap or a factor of 2 in a capacitor fails a row. Cases just inside and just past each limit, the worse of two sections in both orders, a missing cell and garbled values are tested too.
 
-## 8 Checks and faults
+## 8 Cascade
+
+### 8.1 Bench
+
+`cascade` (benches/cascade.sp) instantiates the six extracted sections in the order 6, 1, 2, 3, 4, 5. Section 6's four inputs sit at DC on its own extracted `vcm` port, through a buffer, and carry the four phases at AC, so the drive follows the trip point over the corners (0.657 to 0.847 V). Each section's outputs feed the next section's inputs, and only section 5's four outputs carry 5 pF each. One chain is swept twice, with the wanted sequence (0, 90, 180 and 270 degrees at i_p, q_p, i_n and q_n) and with the image sequence (both Q phases turned round).
+
+The output is split into its two sequences, with vi = oi_p - oi_n and vq = oq_p - oq_n, as in `section_ac`. The wanted output is the wanted-sequence part (vi - j vq) / 2 under the wanted drive, so a swap of I and Q reads a negative IRR. The image output is the sum of the magnitudes of both parts under the image drive, because a part turned into the wanted sequence by an I/Q imbalance is as harmful as the part left in the image sequence. IRR(f) is the ratio of the two. The bench prints the figures below.
+
+| Figure | Meaning | Row |
+|---|---|---|
+| irr_band_db | least IRR over 0.2 to 5 MHz | irr_band, at least 30 dB, 13 corners |
+| irr_full_db | least IRR over 0.1 to 10 MHz | irr_full, at least 30 dB, typical; irr_mismatch, the worst of 40 samples (stretch) |
+| ripple_db | peak-to-peak wanted gain over 0.1 to 10 MHz | ripple, at most 0.5 dB, typical (stretch) |
+| ripple_band_db | peak-to-peak wanted gain over 0.2 to 5 MHz | none |
+| gain_1mhz_db | wanted gain at 1 MHz per volt of differential input | none |
+| irr_1mhz_db | IRR at 1 MHz | none |
+| vcm_offset_mv | largest distance of any of the 24 section outputs from its own section's `vcm` at the operating point | own row cascade_vcm, at most 50 mV, 13 corners |
+
+The sweep runs 50 points a decade from 0.1 MHz x 10^(-15/50) = 50.12 kHz to 19.95 MHz, so 0.1, 1 and 10 MHz are grid points. ngspice 45 spreads the points of a decade sweep evenly between start and stop over floor(decades x 50) steps, so a stop at 20 MHz would move every point by up to 0.03 %, and the stop is the grid point 10^7.3 Hz with a little to spare. The 0.2 and 5 MHz edges are interpolated in log frequency between the two points around each, and every band test carries a relative tolerance of 10^-6. The bench counts 101 grid points from 0.1 to 10 MHz and one at 1 MHz, and leaves its IRR and gain figures out otherwise, so a broken sweep fails its rows. At typical the least IRR lies on the 10 MHz edge, 3.3 dB below the grid point before it (9.55 MHz).
+
+Each run solves the operating point three times, once for the `vcm` figure and once for each sweep. Newton starts the drive and the nodes between sections from a guess of the trip point, 0.708 V at 1.71 V and 0.795 V at 1.89 V (the middle of the range over temperature in the inverter OTA datasheet, Section 5), and converges there in about 0.6 s. A fixed 0.74 V start, 100 mV off the trip point at tt_1v89_125, made ngspice fall back to gmin stepping, which took 42 to 52 s of the operating point and timed out three corners. The rest of a run is ngspice reading the six extracted sections. That time grows faster than the netlist. One copy of section 6 took 1.6 s to read, and eight copies 52 s, most of it in name comparisons, which points at the binned transistor models that the kit defines inside every transistor's subcircuit.
+
+The plan expected resistor-string nodes without a DC path in sections 4 and 5. Every dummy unit is already tied to vss, both ends on the metal1 strip of `dowel::resistor_dummy_strips` and all three terminals on vss in the schematics and in the extracted netlists (4 to 26 units a section), and no singular matrix appeared in any run here. The default path's slowness was Newton failing from a cold start, which the starting point above removes.
+
+### 8.2 Corners
+
+The figures below are from `signoff run signoff/arcpf.toml` on the working tree of this change, with the extracted sections.
+
+| Corner | irr_band (dB) | irr_full (dB) | ripple (dB) | Ripple, 0.2 to 5 MHz (dB) | Gain at 1 MHz (dB) | vcm_offset (mV) |
+|---|---|---|---|---|---|---|
+| limit | at least 30 | at least 30, typical | at most 0.5, typical | | | at most 50 |
+| typical | 36.33 | 33.24 | 1.32 | 0.54 | 3.09 | 1.27 |
+| tt_1v71_m40 | 36.02 | 32.09 | 6.48 | 3.24 | 3.23 | 0.42 |
+| tt_1v71_125 | 36.34 | 33.55 | 1.03 | 0.45 | 3.07 | 2.42 |
+| tt_1v89_m40 | 36.32 | 33.28 | 1.63 | 0.64 | 3.10 | 0.89 |
+| tt_1v89_125 | 36.36 | 33.56 | 0.72 | 0.34 | 3.05 | 4.16 |
+| ss_1v71_m40 | 35.33 | 21.86 | 22.23 | 3.73 | 3.45 | 0.65 |
+| ss_1v71_125 | 36.46 | 22.59 | 1.18 | 0.54 | 3.12 | 2.49 |
+| ss_1v89_m40 | 36.44 | 22.49 | 2.11 | 0.93 | 3.16 | 1.04 |
+| ss_1v89_125 | 36.47 | 22.58 | 0.80 | 0.39 | 3.10 | 4.15 |
+| ff_1v71_m40 | 35.95 | 24.66 | 4.74 | 2.36 | 3.09 | 0.16 |
+| ff_1v71_125 | 36.20 | 24.52 | 0.86 | 0.37 | 3.01 | 2.31 |
+| ff_1v89_m40 | 36.19 | 24.66 | 1.17 | 0.46 | 3.05 | 0.70 |
+| ff_1v89_125 | 36.21 | 24.52 | 0.63 | 0.29 | 2.99 | 4.13 |
+
+irr_band is met at every corner, 35.33 dB at worst (ss_1v71_m40), and irr_full at typical with 33.24 dB. Outside typical the full band is not specified. There the high and low passive corners move every zero and pole by the RC spread, so the 0.1 or 10 MHz edge falls outside the moved band and irr_full drops to 21.9 to 24.7 dB. The ripple over the full band is largest at low supply and -40 C (22.2 dB at ss_1v71_m40), where the OTA's loop is slowest and the wanted gain rises towards 10 MHz.
+
+Figure 2 shows IRR against frequency at typical, ss_1v71_m40 and ff_1v89_125 from one long-form run of 400 points a decade, outside CI. It was made from the sign-off's run folders with the commands below.
+
+```
+for corner in typical ss_1v71_m40 ff_1v89_125; do
+    run=build/signoff/arcpf/spec/cascade/$corner dir=build/study/cascade_long/$corner
+    mkdir -p $dir && cp $run/cells.spice $dir/
+    sed 's/^ac dec 50 /ac dec 400 /' $run/run.sp > $dir/run.sp
+    (cd $dir && ngspice -b run.sp > run.log)
+done
+python3 design/plot_arcpf.py --irr doc/arcpf_irr.png typical=build/study/cascade_long/typical/cascade_irr.txt \
+    ss_1v71_m40=build/study/cascade_long/ss_1v71_m40/cascade_irr.txt ff_1v89_125=build/study/cascade_long/ff_1v89_125/cascade_irr.txt
+```
+
+The long form has more than 101 points in the band, so its deck prints no IRR figures and only writes the curves.
+
+![Figure 2, IRR of the extracted cascade at three corners](arcpf_irr.png)
+
+### 8.3 Mismatch
+
+The row irr_mismatch runs the cascade at typical with 40 fixed-seed mismatch samples of the kit's devices. The figures below are from the same sign-off run.
+
+| Figure | Least | Greatest | Mean | Sigma |
+|---|---|---|---|---|
+| irr_full (dB) | 30.35 (sample 16) | 33.28 | 32.49 | 0.71 |
+| irr_band (dB) | 30.35 (sample 16) | 36.50 | 34.63 | 1.44 |
+| ripple (dB) | 1.18 | 1.53 | 1.32 | 0.07 |
+| gain at 1 MHz (dB) | 2.90 | 3.23 | 3.08 | 0.07 |
+| vcm_offset (mV) | 30.8 | 80.1 | 50.4 | 12.3 |
+
+The stretch row irr_mismatch is met with 0.35 dB to spare. In its worst sample the least IRR lies inside the band, where a mismatch of the first sections turns part of the image into the wanted sequence. Note that the section outputs sit 31 to 80 mV from their `vcm` under mismatch, against 0.2 to 4.2 mV without it. Each section passes its input's DC level through with a gain of one, and each OTA adds its own offset, so the offsets of the twelve OTAs add up along the chain. The own row cascade_vcm and the power-up row of the cascade are judged without mismatch, where 50 mV separates a latch from a settled chain, and this margin does not hold for a mismatched chip.
+
+### 8.4 Faults
+
+The three faults of the cascade each run `cascade` at typical alone on a patched copy, drawn, extracted and simulated by `signoff run signoff/arcpf.toml`. Each patch changes layout and schematic alike, and lvs passes on each patched copy (`signoff run signoff/arcpf.toml --only lvs`, run once outside CI for double_cp6 and swap_iq).
+
+| Fault | Patch changes | Must fail | irr_full (dB) |
+|---|---|---|---|
+| double_cp6 | a second cp_ip of twelve shorter units in two more rows of section 6's array, equal to the first | `spec:irr_full` | 15.30 |
+| swap_iq | the I and Q outputs of section 3 exchanged at its ports | `spec:irr_full` | -48.08 |
+| short_segment_irr | the first unit of section 1's rz_ip string shorted in the layout only | `spec:irr_full` | 23.45 |
+
+All three fail `irr_full` against 33.24 dB clean.
+
+### 8.5 Own case double_cp6_all
+
+tests/cases/double_cp6_all.patch doubles all four Cp of section 6, each by a second capacitor of twelve units in a row pair of its own, in layout and schematic alike (lvs passes on the patched copy). `make test` draws it in a copy of the tree, extracts it and runs `cascade` at typical (`signoff sim signoff/arcpf.toml cascade --corner typical --samples 0`). It gave the figures below.
+
+| Figure | Clean | All four Cp of section 6 doubled |
+|---|---|---|
+| irr_full (dB) | 33.24 | 33.36 |
+| irr_band (dB) | 36.33 | 36.38 |
+| ripple (dB) | 1.32 | 1.49 |
+| gain at 1 MHz (dB) | 3.09 | -2.94 |
+
+The poles of all four paths move alike and cancel in the ratio of the two sequences, as the ideal cascade predicts (Section 3), so no IRR row can catch the change, and the case stands under `miss:double_cp6_all`. Far above section 6's pole at 52 kHz its gain is Rz / (j w Cp Rz), so the wanted gain at 1 MHz falls by 6.03 dB, against 20 log 2 = 6.02 dB. `make test` holds the IRR within 1 dB of the clean cascade and that fall within 0.5 dB of 6.02 dB.
+
+### 8.6 Second simulation
+
+tests/cascade_cases.sh runs the same deck on ideal stand-ins of the six sections (tests/cases/section_ac/cells.sp, amplifier gain 1e4) and holds irr_full, irr_band and the IRR at 1 MHz to 0.1 dB of benches/cascade_ideal.sp on the same values, read by sequences, and the ripple to 0.05 dB. The cases are listed below.
+
+| Case | Change | Held against |
+|---|---|---|
+| clean | none | ideal cascade, 36.90 dB, and vcm_offset below 0.001 mV |
+| one_cp6 | one Cp of section 6 doubled | ideal cascade, 16.25 dB |
+| all_cp6 | all four Cp of section 6 doubled | ideal cascade, 36.90 dB and 0.756 dB of ripple |
+| swap_iq | I and Q outputs of section 3 exchanged | IRR below 0 dB |
+| cp6_larger, cp5_larger | I+ Cp of section 6 and of section 5 scaled by 2 and 1.5, in both orders | ideal cascade with the same factors |
+| edge_full | every Cz and Cp 3 % large, least IRR on the 10 MHz edge | ideal cascade, 35.01 dB |
+| edge_band | every Cz and Cp 2.5 times, least band IRR on the interpolated 5 MHz edge | ideal cascade |
+| full, band, ripple and vcm limits | just inside and just past 30 dB, 0.5 dB and 50 mV | the bench's own figure to 0.001 dB, 0.00001 dB or a hand value |
+| vcm_s5_worse, vcm_s6_worse | stand-in amplifier offsets of 5 and 20 mV in sections 6 and 5, in both orders | 30 and 40 mV by hand |
+| missing_cell, garbled_value | section 4 left out, a value cut short | no figure |
+| garbled_figure, missing_figure | one figure garbled or left out of a clean run's output | refused by the reading |
+
+In the two edge cases the ideal IRR 1/50 of a decade inside the edge is 3.8 and 1.7 dB higher than on it, so a reading that dropped the edge point or skipped the interpolation would miss the ideal figure by far more than 0.1 dB. A factor of 2 in one capacitor moves irr_full by 20 dB.
+
+### 8.7 Random draw
+
+Three single-element changes drawn at random (seed 20261223) pass both section rows on the schematic at typical. Each was planted once in a copy of the extracted cascade at typical, by scaling the drawn length of that element's units in the netlist (res_xhigh_po from 3.35 to 2.91 um, 0.858 of its value on the kit's model), and run through `cascade` outside CI.
+
+| Change | Section rows on the schematic | irr_full (dB) | irr_band (dB) | ripple (dB) |
+|---|---|---|---|---|
+| Cz of section 6's i_p path times 1.109 | 31.76 dB, 0.20 dB | 26.68 | 28.12 | 1.43 |
+| Rp of section 1's i_p path times 0.858 | 61.39 dB, 0.33 dB | 28.97 | 28.97 | 1.38 |
+| Cp of section 6's i_n path times 0.871 | 61.12 dB, 0.30 dB | 25.52 | 26.79 | 1.37 |
+
+All three fail irr_full, so none is listed. The draw is a score, and no case was added to CI for it.
+
+### 8.8 Ripple
+
+The stretch row ripple is missed, 1.32 dB against 0.5 dB at typical, and stands under `miss:ripple`. The wanted gain rises towards 10 MHz, 1.3 dB above its value at 0.1 MHz. The runs below separate its causes, each at typical and outside CI.
+
+| Run | ripple (dB) | irr_full (dB) |
+|---|---|---|
+| ideal cascade, sections.csv values | 0.001 | 36.90 |
+| ideal cascade, drawn units (Cz against Cp within 0.034 % in every section) | 0.002 | 36.84 |
+| ideal cascade, Cz and Cp of the extracted arrays (`passive_values`) | 0.027 | 33.45 |
+| schematic sections (`signoff sim signoff/arcpf.toml cascade --corner typical --schematic --samples 0`) | 0.836 | 36.81 |
+| schematic sections, every MiM unit 4.7 % larger as extracted | 0.886 | 33.57 |
+| extracted sections, input-to-output couplings removed (16 a section, 196 fF in section 1 to 603 fF in section 6) | 1.249 | 33.26 |
+| extracted sections | 1.315 | 33.24 |
+
+The unit rounding of Cz against Cp adds nothing measurable. The OTA, already on the schematic, gives 0.84 dB, as the section loops peak towards their crossover. The extracted arrays read 4.6 to 5.5 % high through the MiM plate overlap (section passives datasheet, Section 6), which moves the band down and sets irr_full, but changes Cz against Cp by 0.54 % at most and adds only 0.03 to 0.05 dB of ripple. The input-to-output couplings of the metal5 top-net tracks add 0.07 dB. The remaining 0.36 dB comes with the extracted OTAs and the wiring on their nodes, which these runs do not separate further. A repair therefore starts at the section loops' peaking, and is left to a later issue.
+
+### 8.9 Run time
+
+One `cascade` run on one thread took 19 to 20 s on this machine with nothing else running (two runs at typical), and 26 to 33 s while other runs shared it. Most of it is ngspice reading the extracted sections (Section 8.1). The spec step of `signoff run signoff/arcpf.toml --only spec`, 55 ngspice runs of which 53 are `cascade` runs, took 122 s on the eight cores and 676 processor-seconds, about 12 s a run. `minutes` is 1, about three times the run alone and twice the run on a shared machine.
+
+## 9 Checks and faults
 
 The tap-ring check (checks/tap_rings.tcl) reads a section's GDS in Magic, finds every instance of `ota`, takes the p+ tap outside the OTA boxes, and fails when any OTA is not enclosed by a closed ring whose net carries only the vss label, when no OTA is found, or when the layout is missing, cut short or unreadable. `make test` runs it on the six sections, and all pass. Its tests (tests/tap_rings.test) cover a gap of one contact pitch, a gap of one grid step, a ring tied to vdd, a ring around only one of two OTAs, one ring around both, no OTA at all, the OTA's own inner ring alone, missing and garbled layouts, and the first failing instance in both orders.
 
@@ -116,19 +273,19 @@ The planted faults of the sections are listed below.
 |---|---|---|---|
 | no_tap_ring | leaves out the ring around the I OTA of section 2 | the tap-ring check | fails |
 | short_segment_lvs | shorts the first unit of section 1's rz_ip string in the layout only | lvs | fails |
-| short_segment_irr | the same short | `spec:irr_full` | waits for the cascade |
+| short_segment_irr | the same short | `spec:irr_full` | fails, 23.45 dB (Section 8.4) |
 | k_for_m | passes k where m belongs in the calculator | the Table 1 comparison | fails (Section 2) |
 
-## 9 Run time
+## 10 CI run time
 
-The arcpf sign-off of the six sections, the twelve arrays and the OTA took 10 s for the rebuilt netlists, 15 s each for lvs and pex, 116 s for drc, 44 s for the benches and 26 s for the four faults on this machine's eight cores. The clean-clone run of `.ci/run` is given below.
+The arcpf sign-off of the six sections, the twelve arrays and the OTA took 10 s for the rebuilt netlists, 15 s each for lvs and pex, 116 s for drc, 44 s for the benches and 26 s for the four faults on this machine's eight cores, before the cascade was added. The clean-clone run of `.ci/run` is given below.
 
 The clean-clone run of `.ci/run` with an empty HOME at commit 2e3e993 ended with `tests: 899 passed, 0 failed` after 17 min 51 s on this machine's eight cores, of which `make test` took 1052 s.
 
-## 10 Design review
+## 11 Design review
 
-The review table (doc/design_review.rst) covers DR-8, S-5 and R-3 with the figures here. The area budgets were written before the sections were drawn, and the sections miss their stretch rows by the margins of Section 6 (DR-8). Each section drives `vcm` from its replica, the section bench biases every section from its own extracted port, and this datasheet states that the driving stage must follow it (S-5). The replica shares the unit inverter of the OTA's common-mode inverters, which LVS holds, and the outputs sit within 1.21 mV of `vcm` (R-3).
+The review table (doc/design_review.rst) covers DR-8, S-5 and R-3 with the figures of Sections 6 and 7, and DR-1, DR-6, S-5, S-6, C-1 and C-2 with those of Section 8. The area budgets were written before the sections were drawn, and the sections miss their stretch rows by the margins of Section 6 (DR-8). The cascade runs in the order 6, 1, 2, 3, 4, 5, where one doubled Cp of section 6 costs 18 dB of IRR (DR-1). The IRR faults aim at irr_full at typical, and irr_band holds at all 13 corners, so no fault is hidden by a missed corner (DR-6). Each section drives `vcm` from its replica, the section bench biases every section from its own port, the cascade drives section 6 from its extracted port, and this datasheet states that the driving stage must follow it (S-5). Only section 5's outputs carry the 5 pF loads (S-6). The replica shares the unit inverter of the OTA's common-mode inverters, which LVS holds, and every section output of the cascade sits within 4.2 mV of its own `vcm` at every corner (R-3 and C-1). One sweep gives both band edges (C-2).
 
-## 11 Open items
+## 12 Open items
 
-The cascade bench on the extracted sections, its power-up transient, its mismatch samples, the faults double_cp6, swap_iq and short_segment_irr, the own case double_cp6_all and the crossing study wait in signoff/pending. The area rows of the six sections are stretch rows that the drawn sections miss (Section 6), and they stand there too, with their figures.
+The stretch row ripple is missed (Section 8.8), and the own case double_cp6_all cannot be caught by an IRR row (Section 8.5). The cascade's power-up transient and its crossing study wait in signoff/pending. The area rows of the six sections are stretch rows that the drawn sections miss (Section 6), and they stand there too, with their figures.

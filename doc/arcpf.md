@@ -278,9 +278,16 @@ The planted faults of the sections are listed below.
 
 ## 10 CI run time
 
-The arcpf sign-off of the six sections, the twelve arrays and the OTA took 10 s for the rebuilt netlists, 15 s each for lvs and pex, 116 s for drc, 44 s for the benches and 26 s for the four faults on this machine's eight cores, before the cascade was added. The clean-clone run of `.ci/run` is given below.
+The arcpf sign-off before the cascade (six sections, twelve arrays and the OTA) took 10 s for the rebuilt netlists, 15 s each for lvs and pex, 116 s for drc, 44 s for the benches and 26 s for the four faults on this machine's eight cores. With the cascade, the sign-off in `make test` took 138 s for the spec step and 52 s for the seven faults.
 
-The clean-clone run of `.ci/run` with an empty HOME at commit 2e3e993 ended with `tests: 899 passed, 0 failed` after 17 min 51 s on this machine's eight cores, of which `make test` took 1052 s.
+`.ci/run` prints its wall time and the processor time of every process it waited for. The clean-clone runs below used an empty HOME and CI=true on this machine's eight cores.
+
+| Commit | Tests | Wall time | Processor time |
+|---|---|---|---|
+| 2e3e993 (sections) | 899 passed, 0 failed | 17 min 51 s, `make test` 1052 s | not printed then |
+| 726e9b1 (cascade) | 925 passed, 0 failed | 16 min 40 s, `make test` 986 s | 69.3 min (user 67.0, system 2.2) |
+
+No run limited to two cores was made for the cascade. The sign-off runs of the configurations still start one after another in tests/run, which leaves cores idle on a two-core machine (architecture 10).
 
 ## 11 Design review
 

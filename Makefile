@@ -14,18 +14,46 @@ SECTION_SPICE := $(SECTIONS:%=build/spice/arcpf_s%.spice)
 CAP_MAPS      := $(SECTIONS:%=build/arcpf/arcpf_cap_s%.map)
 ARCPF_SOURCES := blocks/arcpf/sections.csv blocks/arcpf/sections.tcl \
                  blocks/arcpf/resistors.tcl blocks/arcpf/capacitors.tcl \
-                 blocks/arcpf/section.tcl build/units.tcl
+                 blocks/arcpf/section.tcl blocks/ota/ota.spice build/units.tcl
 
 LAYOUTS  := build/gds/ota.gds $(PASSIVE_GDS) $(SECTION_GDS)
 NETLISTS := build/spice/ota.spice $(PASSIVE_SPICE) $(SECTION_SPICE)
-TABLES   := build/arcpf/sections.csv build/arcpf/sections.param $(CAP_MAPS)
+TABLES   := build/arcpf/sections.csv build/arcpf/sections.param $(CAP_MAPS) build/benches/replica.inc
 
-.PHONY: all test clean
+# The pinned venv runs the calculator, the plots and pytest.
+VENV    := .venv
+PYTHON  := $(VENV)/bin/python3
+TOOLS   := magic netgen ngspice klayout signoff tclsh8.6 python3.11 patch git
 
-all: $(LAYOUTS) $(NETLISTS) $(TABLES)
+.PHONY: all test clean tools
+
+all: tools $(LAYOUTS) $(NETLISTS) $(TABLES)
 	@echo "layouts:  $(LAYOUTS)"
 	@echo "netlists: $(NETLISTS)"
 	@echo "tables:   $(TABLES)"
+
+# ------------------------------------------------------------
+#  Tools and venv
+# ------------------------------------------------------------
+# One line names the first missing tool and where it comes from.
+tools:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool > /dev/null || { \
+	        case $$tool in \
+	            tclsh8.6)   where="Debian package tcl8.6" ;; \
+	            python3.11) where="Python 3.11 with the Debian package python3.11-venv" ;; \
+	            patch|git)  where="Debian package $$tool" ;; \
+	            *)          where="the machine's EDA tools, see README.md" ;; \
+	        esac; \
+	        echo "make: $$tool is not on PATH ($$where)"; exit 1; }; \
+	done
+	@[ -n "$(PDK_ROOT)" ] && [ -d "$(PDK_ROOT)/sky130A" ] || { echo "make: PDK_ROOT has no sky130A"; exit 1; }
+	@echo 'package require tcltest' | tclsh8.6 > /dev/null 2>&1 || { echo "make: tclsh8.6 has no tcltest (Debian package tcl8.6)"; exit 1; }
+
+$(VENV)/installed: requirements.txt
+	python3.11 -m venv $(VENV) || { echo "make: python3.11 cannot make a venv (Debian package python3.11-venv)"; exit 1; }
+	$(PYTHON) -m pip install -q --disable-pip-version-check -r requirements.txt
+	@touch $@
 
 # ------------------------------------------------------------
 #  Layouts
@@ -108,21 +136,30 @@ build/units.tcl: benches/res_unit.sp benches/cap_unit.sp
 # ------------------------------------------------------------
 # The committed blocks/arcpf/sections.csv must equal this fresh build,
 # which the sign-off's rebuilt check compares.
-build/arcpf/sections.csv: design/polyphase.py
+build/arcpf/sections.csv: design/polyphase.py $(VENV)/installed
 	@mkdir -p build/arcpf
-	python3 design/polyphase.py --out $@
+	$(PYTHON) design/polyphase.py --out $@
 
 # The benches read the committed table as ngspice parameters, rz1 to rz6
 # in ohm and cz1 to cp6 in farad.
-build/arcpf/sections.param: blocks/arcpf/sections.csv design/sections_param.py
+build/arcpf/sections.param: blocks/arcpf/sections.csv design/sections_param.py $(VENV)/installed
 	@mkdir -p build/arcpf
-	python3 design/sections_param.py $< $@
+	$(PYTHON) design/sections_param.py $< $@
+
+# ------------------------------------------------------------
+#  Bench includes
+# ------------------------------------------------------------
+build/benches/replica.inc: blocks/ota/ota.spice benches/replica.awk
+	@mkdir -p build/benches
+	awk -f benches/replica.awk $< > $@.part && mv $@.part $@
 
 # ------------------------------------------------------------
 #  Tests
 # ------------------------------------------------------------
+# The venv comes first on PATH, because tests/run and the sign-off's
+# command faults call python3.
 test: all
-	@bash tests/run
+	@PATH="$(CURDIR)/$(VENV)/bin:$$PATH" bash tests/run
 
 clean:
 	rm -rf build

@@ -6,7 +6,7 @@ ota_cmdc   common-mode operating points in section 1 feedback
 Vdd vdd 0 {vdd}
 
 * source level at the trip point of the unit inverter
-.include $ROOT/benches/replica.inc
+.include $ROOT/build/benches/replica.inc
 Xtrip trip vdd 0 trip_replica
 Es vs 0 trip 0 1
 

@@ -7,7 +7,7 @@ Vdd vdd 0 {vdd}
 Xdut inp inn outp outn vdd 0 ota
 
 * source level at the trip point of the unit inverter
-.include $ROOT/benches/replica.inc
+.include $ROOT/build/benches/replica.inc
 Xtrip trip vdd 0 trip_replica
 Es vs 0 trip 0 1
 

@@ -23,7 +23,7 @@ Rzn inn vs 20k
 Czn inn vs 0.897p
 
 * source level at the trip point of the unit inverter
-.include $ROOT/benches/replica.inc
+.include $ROOT/build/benches/replica.inc
 Xtrip trip vdd 0 trip_replica
 Es vs 0 trip 0 1
 

@@ -25,7 +25,7 @@ Rzn inn vs {rz1}
 Czn inn vs {cz1}
 
 * source level at the trip point of the unit inverter
-.include $ROOT/benches/replica.inc
+.include $ROOT/build/benches/replica.inc
 Xtrip trip vdd 0 trip_replica
 Es vs 0 trip 0 1
 

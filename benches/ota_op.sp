@@ -10,7 +10,7 @@ Clp outp 0 5p
 Cln outn 0 5p
 
 * source level at the trip point of the unit inverter
-.include $ROOT/benches/replica.inc
+.include $ROOT/build/benches/replica.inc
 Xtrip trip vdd 0 trip_replica
 Es vs 0 trip 0 1
 

@@ -10,7 +10,7 @@ ota_startup   supply ramp and common-mode kicks in section 1 feedback
 Vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 
 * source level at the trip point of the unit inverter
-.include $ROOT/benches/replica.inc
+.include $ROOT/build/benches/replica.inc
 Xtrip trip vdd 0 trip_replica
 Es vs 0 trip 0 1
 
@@ -36,7 +36,9 @@ let qn = v(outn)
 set qpv = $&qp
 set qnv = $&qn
 
-tran 1n 22u 0 1n uic
+* The default trapezoidal method at 5 ns still catches the cm_limit_cycle
+* case, which Gear at 10 ns hid.
+tran 5n 22u 0 5n uic
 let devp = abs(v(outp) - $qpv)
 let devn = abs(v(outn) - $qnv)
 let dev = (devp + devn + abs(devp - devn)) / 2

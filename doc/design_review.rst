@@ -50,7 +50,7 @@ Every finding of the four reviews of the plan is listed below with its severity,
    * - S-1. A common-mode latch at power-up passes ``.op``, a differential kick and every IRR row.
      - high
      - The OTA ramps vdd from 0 V with no operating point, kicks the common mode both ways and needs every output within 50 mV after 20 us. A DC sweep counts the common-mode operating points of section 1's network.
-     - Rows ``startup`` (``ota_startup``, 1 ns step) and ``cm_states`` (``ota_cmdc``) at 13 corners, with the fault ``weak_cmfb`` that fails ``cm_states`` and the case ``cm_limit_cycle`` (the first sizing) that fails ``startup``. The cascade version waits under ``unbuilt:cascade_startup``.
+     - Rows ``startup`` (``ota_startup``, 5 ns step) and ``cm_states`` (``ota_cmdc``) at 13 corners, with the fault ``weak_cmfb`` that fails ``cm_states`` and the case ``cm_limit_cycle`` (the first sizing) that fails ``startup``. The cascade's own row ``cascade_startup`` in ``signoff run signoff/arcpf.toml`` at typical, ss_1v71_m40 and ff_1v89_m40, and signoff/study/cascade_startup.toml at all 13 corners outside CI: 1.98 to 6.10 mV. A latched stand-in section fails it in ``make test`` (1481 mV, tests/cascade_cases.sh), and so does section 6 without CMFB outside CI (739.9 mV, active RC polyphase filter datasheet, Section 8.9).
    * - S-2. Interpolating the top-plate residue across its jump hides a late decision.
      - high
      - Each carry transition is bisected on output codes, and a transition outside its window fails.
@@ -82,15 +82,15 @@ Every finding of the four reviews of the plan is listed below with its severity,
    * - R-3. Replica and common-mode inverters of different L have trip points up to 100 mV apart.
      - medium
      - Groups A and B, CMFF, CMFB and the replica share one unit inverter and differ only in count.
-     - blocks/ota/ota.spice and blocks/ota/ota.tcl (nfet 0.84, pfet 2.52, l 0.5 um), held together by LVS in ``signoff run signoff/ota.toml``, and the section replica of the same unit, held by LVS in ``signoff run signoff/arcpf.toml``. ``section_ac`` prints ``vcm_offset_mv``, the largest distance of any section output from its own ``vcm`` with every input at ``vcm``: 1.21 mV on the extracted sections at typical.
+     - blocks/ota/ota.spice and blocks/ota/ota.tcl (nfet 0.84, pfet 2.52, l 0.5 um), held together by LVS in ``signoff run signoff/ota.toml``. The section replica (blocks/arcpf/section.tcl) and the benches' replica (build/benches/replica.inc, written by benches/replica.awk) are both read from the group A devices of blocks/ota/ota.spice, with tests in tests/pure/arcpf_replica.test and tests/run, and the section replica is held to its schematic by LVS in ``signoff run signoff/arcpf.toml``. ``section_ac`` prints ``vcm_offset_mv``, the largest distance of any section output from its own ``vcm`` with every input at ``vcm``: 1.21 mV on the extracted sections at typical.
    * - R-4. A power-up transient before every AC run broke the arcpf budget.
      - low
-     - The power-up transient is a bench of its own at the 13 corners, and the AC bench carries the samples and faults.
-     - Waits under ``unbuilt:cascade_startup``.
+     - The power-up transient is a bench of its own, and the AC bench carries the samples and faults.
+     - ``cascade_startup`` runs at three corners in CI, about 7 minutes each on one thread, and at all 13 in signoff/study/cascade_startup.toml. ``ota_startup`` moved to a 5 ns step (22.0 s against 102.2 s at 1 ns a run), which took the OTA sign-off from 59.6 to 26.3 processor-minutes (inverter OTA datasheet, Section 9).
    * - C-1. A latch sets the power-up reference too, since ``.op`` falls back to source stepping, itself a slow ramp.
      - high
      - Every output is judged against its own section's ``vcm`` port. The AC bench holds its operating point to 50 mV of ``vcm`` as an own row.
-     - Row ``cascade_vcm`` at 13 corners in ``signoff run signoff/arcpf.toml``: 0.16 to 4.16 mV. tests/cascade_cases.sh holds the figure to a hand calculation on stand-ins with amplifier offsets, in both orders and just inside and past 50 mV. The power-up transient and the latching stand-ins wait under ``unbuilt:cascade_startup``.
+     - Row ``cascade_vcm`` at 13 corners in ``signoff run signoff/arcpf.toml``: 0.16 to 4.16 mV. tests/cascade_cases.sh holds the figure to a hand calculation on stand-ins with amplifier offsets, in both orders and just inside and past 50 mV. ``cascade_startup`` judges all 24 outputs against their own ``vcm`` in the same transient (1.98 to 6.10 mV over 13 corners), fails on a latched stand-in in ``make test`` and on section 6 without CMFB outside CI.
    * - C-2. Exact band edges doubled the operating points of every AC run.
      - low
      - One sweep of 50 points a decade from 0.1 MHz x 10^(-15/50), edges at 0.2 and 5 MHz interpolated in log frequency, band tests with a relative tolerance. ngspice 45 spreads a decade sweep evenly over floor(decades x 50) steps between start and stop, so a 20 MHz stop moved every point by up to 0.03 %. The stop is the grid point 19.95 MHz with a little to spare. The same probe found that ``meas`` leaves out a point lying exactly on ``to=``, which made benches/cascade_ideal.sp read 16.32 instead of 16.27 dB with one Cp6 doubled, and its windows now reach a hair past the edges.

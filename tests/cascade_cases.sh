@@ -13,21 +13,28 @@ mkdir -p "$cascade_root"
 # ------------------------------------------------------------
 #  Runs
 # ------------------------------------------------------------
-# cascade_run NAME PARAM_FILE CELLS PARAMS...: the cascade bench on the
-# stand-in cells with the section values of PARAM_FILE.
-cascade_run() {
-    local name=$1 param_file=$2 cells=$3 dir=$cascade_root/$1
-    shift 3
+# bench_run BENCH DIR PARAM_FILE CELLS PARAMS...: benches/BENCH.sp on the
+# stand-in cells with the section values of PARAM_FILE, in DIR
+bench_run() {
+    local bench=$1 dir=$2 param_file=$3 cells=$4
+    shift 4
     mkdir -p "$dir"
     {
-        echo "cascade case $name"
+        echo "$bench case $(basename "$dir")"
         echo ".include $PWD/$param_file"
         echo ".include $PWD/$cells"
         echo ".param vdd=1.8"
         for param in "$@"; do echo ".param $param"; done
-        sed 1d benches/cascade.sp
+        sed -e 1d -e "s|\$ROOT|$PWD|g" "benches/$bench.sp"
     } > "$dir/deck.sp"
     (cd "$dir" && ngspice -b deck.sp > out.txt 2>&1)
+}
+
+# cascade_run NAME PARAM_FILE CELLS PARAMS...: the cascade bench
+cascade_run() {
+    local name=$1
+    shift
+    bench_run cascade "$cascade_root/$name" "$@"
 }
 
 # ideal_run NAME PARAM_FILE [KONE6 [KONE5]]: benches/cascade_ideal.sp on
@@ -265,3 +272,48 @@ for broken in garbled_figure missing_figure; do
         > "$cascade_root/$broken.judge"
     tally "$broken" $? "refused by the judge"
 done
+
+# ------------------------------------------------------------
+#  Power-up bench on the stand-ins
+# ------------------------------------------------------------
+# startup_case NAME CELLS EXPECT PARAMS...: benches/cascade_startup.sp on
+# the stand-ins, judged on startup_mv alone.
+startup_case() {
+    local name=$1 cells=$2 expect=$3 dir=$cascade_root/startup_$1 value
+    shift 3
+    bench_run cascade_startup "$dir" "$params" "$cells" "$@"
+    value=$(sed -n 's/^startup_mv = //p' "$dir/out.txt" | tr '\n' '|')
+    value=${value%|}
+    awk -v value="$value" -v want="$expect" 'BEGIN {
+        if (want == "fail") exit (value == "" ? 0 : 1)
+        if (value !~ /^-?[0-9]+\.?[0-9]*([eE][-+]?[0-9]+)?$/) exit 1
+        n = split(want, items, " ")
+        for (k = 1; k <= n; k++) {
+            op = substr(items[k], 1, 1); rest = substr(items[k], 2)
+            if (op == "<" && !(value + 0 < rest + 0)) exit 1
+            if (op == ">" && !(value + 0 > rest + 0)) exit 1
+            if (op == "=") { split(rest, vt, "~"); d = value - vt[1]; if (d < 0) d = -d; if (d > vt[2] + 0) exit 1 }
+        }
+        exit 0
+    }'
+    tally "startup_$name" $? "startup_mv '$value', wanted $expect"
+}
+
+# A stand-in section 2 whose amplifiers follow its own output common mode
+# with a gain of 3 has two rail states and an unstable middle, so it
+# powers up latched, as an inverter OTA with a positive common-mode loop
+# could.
+sed 's|^Vref   ref  vcm  dc {off_s2}$|Bcm    cmraw 0 V = (V(oi_p) + V(oi_n) + V(oq_p) + V(oq_n)) / 4\
+Rcm    cmraw cmf 1k\
+Ccm    cmf 0 10p\
+Bref   ref 0 V = max(0, min(V(vdd), V(vcm) + 3 * (V(cmf) - V(vcm))))|' "$cells" > "$cascade_root/latch_cells.sp"
+startup_case clean "$cells" "<5"
+startup_case latch "$cascade_root/latch_cells.sp" ">500"
+startup_case s5_worse "$cells" "=30~2" off_s6=0.005 off_s5=0.020
+startup_case s6_worse "$cells" "=40~2" off_s6=0.020 off_s5=0.005
+# The kick's tail adds about 1.7 mV at 20 us to the hand values above,
+# so the limit cases hold the bench's own figure.
+startup_case at_limit "$cells" "<50 =49.988~0.002" off_s5=0.02417
+startup_case past "$cells" ">50 =50.008~0.002" off_s5=0.02418
+sed '/^\.subckt arcpf_s4/,/^\.ends arcpf_s4/d' "$cells" > "$cascade_root/startup_missing.sp"
+startup_case missing_cell "$cascade_root/startup_missing.sp" fail

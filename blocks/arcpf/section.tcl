@@ -25,9 +25,6 @@ namespace eval arcpf {
         q  {inp vq_p inn vq_n outp oq_p outn oq_n}
     }
 
-    # Unit inverter of the OTA (nfet, pfet, l in um), drawn once as the
-    # diode-connected replica that drives vcm
-    variable replica {0.84 2.52 0.50}
 
     # Wiring (um). A drop is as wide as a via3 with its metal margin. The
     # rings keep 0.6 um from the OTA cell, because at 0.5 um their psdm
@@ -40,6 +37,32 @@ namespace eval arcpf {
     variable rail_height 2.60
     variable strap       1.60
 }
+
+# ------------------------------------------------------------
+#  Replica
+# ------------------------------------------------------------
+# The OTA's unit inverter (nfet width, pfet width, l in um), read from the
+# group A devices of the OTA schematic, drawn once as the diode-connected
+# replica that drives vcm
+proc arcpf::unit_inverter {path} {
+    if {[catch {open $path} channel]} {
+        error "arcpf::unit_inverter: cannot read $path"
+    }
+    set text [read $channel]
+    close $channel
+    foreach {name device} {XNA1 nfet XPA1 pfet} {
+        if {![regexp -line "^$name\\s+\\S+\\s+\\S+\\s+\\S+\\s+\\S+\\s+sky130_fd_pr__${device}_01v8\\s.*\\mw=(\[0-9.\]+)\\s+l=(\[0-9.\]+)" \
+                $text - width($device) length($device)]} {
+            error "arcpf::unit_inverter: $path holds no $device $name with w= and l="
+        }
+    }
+    if {$length(nfet) != $length(pfet)} {
+        error "arcpf::unit_inverter: $path gives XNA1 l=$length(nfet) and XPA1 l=$length(pfet)"
+    }
+    return [list $width(nfet) $width(pfet) [format %.2f $length(nfet)]]
+}
+set arcpf::replica [arcpf::unit_inverter \
+    [file join [file dirname [file normalize [info script]]] .. ota ota.spice]]
 
 # ------------------------------------------------------------
 #  Schematic

@@ -1,6 +1,6 @@
 # dowel-rack
 
-dowel-rack is a library of Magic Tcl generators for the SKY130 process (sky130A) that draws analog primitives from parameters, and the blocks built only from them. The primitives are an inverter cell, tap rings, routing helpers, res_xhigh_po strings and interleaved resistor arrays, and cap_mim_m3_1 arrays placed by a common-centroid map. The first block is the inverter-based fully differential OTA of the Kitami paper on an active RC polyphase filter (Section 5), which the six polyphase sections and their cascade will use. The six polyphase sections, each with its resistor and capacitor arrays, two OTAs in tap rings and a replica inverter on a vcm port, are drawn and signed off (the active RC polyphase filter and section passives datasheets in doc/), and their extracted cascade carries the filter's image rejection rows over the 13 corners and 40 mismatch samples. The cascade's power-up transient is next. An 8-bit SAR converter, a PNP bias cell, a filter tile and a 10-bit DAC come after them.
+dowel-rack is a library of Magic Tcl generators for the SKY130 process (sky130A) that draws analog primitives from parameters, and the blocks built only from them. The primitives are an inverter cell, tap rings, routing helpers, res_xhigh_po strings and interleaved resistor arrays, and cap_mim_m3_1 arrays placed by a common-centroid map. The first block is the inverter-based fully differential OTA of the Kitami paper on an active RC polyphase filter (Section 5), which the six polyphase sections and their cascade will use. The six polyphase sections, each with its resistor and capacitor arrays, two OTAs in tap rings and a replica inverter on a vcm port, are drawn and signed off (the active RC polyphase filter and section passives datasheets in doc/), and their extracted cascade carries the filter's image rejection rows over the 13 corners and 40 mismatch samples. Its power-up transient is signed off at three corners in CI and studied at all 13. The SAR converter is next. An 8-bit SAR converter, a PNP bias cell, a filter tile and a 10-bit DAC come after them.
 
 Every block is regenerated from the committed source and parameters, so each copy passes the same DRC, LVS and post-extraction benches over the 13 corners of its specification.
 
@@ -10,10 +10,10 @@ On a fresh machine with the tools below, two commands are needed.
 
 | Command | Does |
 |---|---|
-| `make` | builds the device units (build/units.tcl), every layout (build/gds/), schematic netlist (build/spice/), the section table and the centroid maps (build/arcpf/) from source; `python3` must be the venv's |
+| `make` | makes the pinned Python venv (.venv) from requirements.txt when it is missing, then builds the device units (build/units.tcl), every layout (build/gds/), schematic netlist (build/spice/), the section table and the centroid maps (build/arcpf/) and the benches' replica include (build/benches/) from source; a missing tool stops it with one line that names the tool |
 | `make test` | runs the unit tests (under Magic and in plain tclsh), the calculator and ideal-cascade tests, the bench code on known waveforms, loops and ideal stand-in sections, `signoff run` on each configuration in signoff/, the own case double_cp6_all on the extracted cascade, the centroid check of the six capacitor arrays, the tap-ring check of the six sections, the stand-in for the capacitor value row and the met-rows check, prints signoff/pending, and ends with `tests: N passed, N failed` |
 
-`.ci/run` installs the Debian packages and the pinned Python packages that are missing, then calls `make test`, and prints its wall time and processor time.
+`.ci/run` installs the Debian packages that are missing, then calls `make test`, and prints its wall time and processor time.
 
 ## 2 Tools
 
@@ -26,7 +26,7 @@ The project needs the following tools on PATH and the sky130A kit under `$PDK_RO
 | KLayout 0.30 | DRC, through `signoff` |
 | ngspice 45 | simulation |
 | tclsh 8.6 with tcltest | unit tests and the met-rows check |
-| Python 3.11 with scipy, matplotlib and pytest | the time-constant calculator, its tests and the datasheet plots (design/), in the venv that .ci/run makes |
+| Python 3.11 with venv, and scipy, matplotlib and pytest from PyPI | the time-constant calculator, its tests and the datasheet plots (design/), in the venv that `make` makes |
 | `signoff` | the sign-off command of this machine |
 
 `signoff run signoff/NAME.toml` is the project's sign-off. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending, which `make test` prints. A row that leaves signoff/pending adds its key to signoff/met, and `make test` fails while a pending row covers a met key.
@@ -43,7 +43,7 @@ The folders follow the data.
 | benches/ | ngspice decks, one a bench, and their shared include files |
 | checks/ | the project's own checks (met rows, capacitor centroids, tap rings around the OTAs, capacitor values less the plate overlap) |
 | design/ | the time-constant calculator (polyphase.py), the section table as ngspice parameters (sections_param.py) and the plot scripts for the datasheets |
-| signoff/ | configurations, copies of the locked limits, the open items (pending) and the met rows (met); signoff/study/ holds configurations run by hand, never by CI |
+| signoff/ | configurations, copies of the locked limits, the open items (pending) and the met rows (met); signoff/study/ holds configurations that are run outside CI |
 | tests/ | tcltest files, the stand-in cases of the benches, cases, fixtures and fault patches |
 | doc/ | datasheets, their figures and the design review table (design_review.rst) |
 

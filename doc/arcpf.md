@@ -41,7 +41,7 @@ The deck's `meas` windows reach a hair past 0.1 and 10 MHz, because `meas` leave
 
 Doubling one Cp of section 6 unbalances I and Q at the cascade's input and costs about 20 dB of image rejection. Doubling all four moves the pole of every path alike, so the ratio of the two sequences is unchanged and only the passband tilts, by 0.76 dB. That case is the other reading of the specification's Cp6 fault, and it is the own case `double_cp6_all` on the drawn cascade (Section 8.5).
 
-Figure 1 shows the wanted and image responses of the nominal ideal cascade, drawn by `python3 design/plot_arcpf.py cascade_ideal_nominal.txt doc/arcpf_ideal.png` from the file that the deck writes.
+Figure 1 shows the wanted and image responses of the nominal ideal cascade, drawn by `.venv/bin/python3 design/plot_arcpf.py cascade_ideal_nominal.txt doc/arcpf_ideal.png` from the file that the deck writes.
 
 ![Figure 1, ideal cascade, wanted and image sequence](arcpf_ideal.png)
 
@@ -164,7 +164,7 @@ for corner in typical ss_1v71_m40 ff_1v89_125; do
     sed 's/^ac dec 50 /ac dec 400 /' $run/run.sp > $dir/run.sp
     (cd $dir && ngspice -b run.sp > run.log)
 done
-python3 design/plot_arcpf.py --irr doc/arcpf_irr.png typical=build/study/cascade_long/typical/cascade_irr.txt \
+.venv/bin/python3 design/plot_arcpf.py --irr doc/arcpf_irr.png typical=build/study/cascade_long/typical/cascade_irr.txt \
     ss_1v71_m40=build/study/cascade_long/ss_1v71_m40/cascade_irr.txt ff_1v89_125=build/study/cascade_long/ff_1v89_125/cascade_irr.txt
 ```
 
@@ -259,9 +259,51 @@ The stretch row ripple is missed, 1.32 dB against 0.5 dB at typical, and stands 
 
 The unit rounding of Cz against Cp adds nothing measurable. The OTA, already on the schematic, gives 0.84 dB, as the section loops peak towards their crossover. The extracted arrays read 4.6 to 5.5 % high through the MiM plate overlap (section passives datasheet, Section 6), which moves the band down and sets irr_full, but changes Cz against Cp by 0.54 % at most and adds only 0.03 to 0.05 dB of ripple. The input-to-output couplings of the metal5 top-net tracks add 0.07 dB. The remaining 0.36 dB comes with the extracted OTAs and the wiring on their nodes, which these runs do not separate further. A repair therefore starts at the section loops' peaking, and is left to a later issue.
 
-### 8.9 Run time
+### 8.9 Power-up
 
-One `cascade` run on one thread took 19 to 20 s on this machine with nothing else running (two runs at typical), and 26 to 33 s while other runs shared it. Most of it is ngspice reading the extracted sections (Section 8.1). The spec step of `signoff run signoff/arcpf.toml --only spec`, 55 ngspice runs of which 53 are `cascade` runs, took 122 s on the eight cores and 676 processor-seconds, about 12 s a run. `minutes` is 1, about three times the run alone and twice the run on a shared machine.
+AC analysis linearizes around whatever operating point `.op` finds, so it cannot see a filter that powers up latched or oscillating. `cascade_startup` (benches/cascade_startup.sp) runs the same chain of the six extracted sections (benches/cascade_chain.inc), with section 6's inputs on its own `vcm` and 5 pF on section 5's outputs, as a transient with no operating point (`uic`). vdd ramps from 0 V over 2 us. Every one of the 24 section outputs is kicked up at 8 us and down at 14 us by 5 mA for 0.2 us, which drives it to a rail, and section 6's I inputs get a differential pulse of 100 mV for 0.2 us at 15 us. The figure `startup_mv` is the largest distance of any output from its own section's `vcm` port over 20 to 22 us of the same transient, never from an operating point, because `.op` and its source-stepping fallback can land in the same latched state. Section 6 has Rp Cp = 3.06 us, so a shorter window could not tell slow settling from a latch. The transient uses the default trapezoidal method at a maximum step of 5 ns, at which the OTA's own case `cm_limit_cycle` is still caught (inverter OTA datasheet, Section 4).
+
+The own row `cascade_startup` (at most 50 mV) runs in CI at typical, ss_1v71_m40 and ff_1v89_m40, the corners of the OTA's limit cycle and of an early sizing's latch, because one run takes about 7 minutes on one thread. signoff/study/cascade_startup.toml runs it at all 13 corners outside CI (`signoff sim signoff/study/cascade_startup.toml cascade_startup --samples 0`, 908 s on the eight cores and 82 processor-minutes). The figures below are from that run.
+
+| Corner | startup_mv (mV) | Corner | startup_mv (mV) |
+|---|---|---|---|
+| typical (CI) | 3.30 | ss_1v89_m40 | 3.28 |
+| tt_1v71_m40 | 2.75 | ss_1v89_125 | 6.10 |
+| tt_1v71_125 | 4.09 | ff_1v71_m40 | 1.98 |
+| tt_1v89_m40 | 2.99 | ff_1v71_125 | 3.61 |
+| tt_1v89_125 | 5.82 | ff_1v89_m40 (CI) | 2.34 |
+| ss_1v71_m40 (CI) | 3.05 | ff_1v89_125 | 5.42 |
+| ss_1v71_125 | 4.46 | | |
+
+Every corner settles within 6.1 mV of its `vcm`, so no corner is listed as open.
+
+The bench's power to see a latch is tested in two ways. In `make test` (tests/cascade_cases.sh) the deck runs on the ideal stand-ins, where the clean cascade gives 1.65 mV, and a stand-in section 2 whose amplifiers follow their own output common mode with a gain of 3, so that it has two rail states and an unstable middle, powers up latched and gives 1481 mV. Outside CI, section 6's OTAs were weakened in a copy of the extracted cascade at typical by removing CMFB transistors (gate on cmo, drain on xp or xn) from section 6's netlist until two, one or none of the five a side remained, and run through the bench with the sign-off's typical deck (`ngspice -b run.sp` in a copy of build/signoff/arcpf.sim.cascade_startup/spec/cascade_startup/typical with the edited cells.spice).
+
+| Section 6 CMFB, units a side | startup_mv (mV) | Outputs at 22 us |
+|---|---|---|
+| 5 (the design) | 3.30 | within 3.3 mV of vcm |
+| 2 (as the OTA fault weak_cmfb) | 3.96 | within 4 mV of vcm |
+| 1 | 6.80 | within 7 mV of vcm |
+| 0 | 739.9 | every section output of the chain at 0.0 V |
+
+Cut to two or to one unit a side, section 6 still settles. Without its CMFB it latches at vss and holds every later section there, and the bench reads 739.9 mV, so a latch of that kind fails the row by far.
+
+### 8.10 Crossing study
+
+The crossing corners of the dowel-rack architecture (Section 11) were run outside CI on the extracted cascade. Slow and cold (ss_1v71_m40) and fast and hot at low supply (ff_1v71_125) are corners of signoff/arcpf.toml, where `cascade` runs in CI and `cascade_startup` in the 13-corner study. The passives against the transistors and the passive corners at tt are defined in signoff/study/arcpf_crossings.toml, and were run by `signoff sim signoff/study/arcpf_crossings.toml BENCH --corner NAME --samples 0` for both benches.
+
+| Corner | Process, supply, temperature, passives | irr_band (dB) | irr_full (dB) | ripple (dB) | vcm_offset (mV) | startup_mv (mV) |
+|---|---|---|---|---|---|---|
+| ss_lowpass | ss, 1.71 V, -40 C, low | 35.31 | 24.66 | 15.89 | 0.65 | 2.61 |
+| ff_highpass | ff, 1.89 V, 125 C, high | 36.48 | 22.58 | 0.66 | 4.13 | 6.06 |
+| tt_highpass | tt, 1.80 V, 27 C, high | 36.46 | 22.45 | 1.32 | 1.27 | 3.36 |
+| tt_lowpass | tt, 1.80 V, 27 C, low | 36.19 | 24.68 | 1.25 | 1.27 | 2.91 |
+
+irr_band, cascade_vcm and cascade_startup hold at every crossing, so no case was added to signoff/arcpf.toml. irr_full and ripple are specified at typical only. At the passive corners the band moves with the RC product and the 0.1 or 10 MHz edge falls outside it, as at the 12 process corners (Section 8.2).
+
+### 8.11 Run time
+
+One `cascade` run on one thread took 19 to 20 s on this machine with nothing else running (two runs at typical), and 26 to 33 s while other runs shared it. Most of it is ngspice reading the extracted sections (Section 8.1). The spec step of `signoff run signoff/arcpf.toml --only spec` before the power-up bench, 55 ngspice runs of which 53 are `cascade` runs, took 122 s on the eight cores and 676 processor-seconds, about 12 s a run. `minutes` is 1, about three times the run alone and twice the run on a shared machine. One `cascade_startup` run took about 5.5 minutes alone (typical, 391 s with the extraction) and 6.3 processor-minutes on average in the 13-corner study, with every core busy, and its `minutes` is 15.
 
 ## 9 Checks and faults
 
@@ -287,12 +329,12 @@ The arcpf sign-off before the cascade (six sections, twelve arrays and the OTA) 
 | 2e3e993 (sections) | 899 passed, 0 failed | 17 min 51 s, `make test` 1052 s | not printed then |
 | 726e9b1 (cascade) | 925 passed, 0 failed | 16 min 40 s, `make test` 986 s | 69.3 min (user 67.0, system 2.2) |
 
-No run limited to two cores was made for the cascade. The sign-off runs of the configurations still start one after another in tests/run, which leaves cores idle on a two-core machine (architecture 10).
+No run limited to two cores was made for the cascade. The sign-off runs of the configurations still start one after another in tests/run, which leaves cores idle on a two-core machine (dowel-rack architecture, Section 10).
 
 ## 11 Design review
 
-The review table (doc/design_review.rst) covers DR-8, S-5 and R-3 with the figures of Sections 6 and 7, and DR-1, DR-6, S-5, S-6, C-1 and C-2 with those of Section 8. The area budgets were written before the sections were drawn, and the sections miss their stretch rows by the margins of Section 6 (DR-8). The cascade runs in the order 6, 1, 2, 3, 4, 5, where one doubled Cp of section 6 costs 18 dB of IRR (DR-1). The IRR faults aim at irr_full at typical, and irr_band holds at all 13 corners, so no fault is hidden by a missed corner (DR-6). Each section drives `vcm` from its replica, the section bench biases every section from its own port, the cascade drives section 6 from its extracted port, and this datasheet states that the driving stage must follow it (S-5). Only section 5's outputs carry the 5 pF loads (S-6). The replica shares the unit inverter of the OTA's common-mode inverters, which LVS holds, and every section output of the cascade sits within 4.2 mV of its own `vcm` at every corner (R-3 and C-1). One sweep gives both band edges (C-2).
+The review table (doc/design_review.rst) covers DR-8, S-5 and R-3 with the figures of Sections 6 and 7, and DR-1, DR-6, S-1, S-5, S-6, R-4, C-1 and C-2 with those of Section 8. The area budgets were written before the sections were drawn, and the sections miss their stretch rows by the margins of Section 6 (DR-8). The cascade runs in the order 6, 1, 2, 3, 4, 5, where one doubled Cp of section 6 costs 18 dB of IRR (DR-1). The IRR faults aim at irr_full at typical, and irr_band holds at all 13 corners, so no fault is hidden by a missed corner (DR-6). Each section drives `vcm` from its replica, the section bench biases every section from its own port, the cascade drives section 6 from its extracted port, and this datasheet states that the driving stage must follow it (S-5). Only section 5's outputs carry the 5 pF loads (S-6). The replica shares the unit inverter of the OTA's common-mode inverters, which LVS holds, and every section output of the cascade sits within 4.2 mV of its own `vcm` at every corner at the AC bench's operating point and within 6.1 mV after power-up and kicks (R-3 and C-1). The power-up transient is a bench of its own at three corners in CI and 13 outside it (S-1, R-4), and it fails on a latched stand-in and on section 6 without CMFB. One sweep gives both band edges (C-2).
 
 ## 12 Open items
 
-The stretch row ripple is missed (Section 8.8), and the own case double_cp6_all cannot be caught by an IRR row (Section 8.5). The cascade's power-up transient and its crossing study wait in signoff/pending. The area rows of the six sections are stretch rows that the drawn sections miss (Section 6), and they stand there too, with their figures.
+The stretch row ripple is missed (Section 8.8), and the own case double_cp6_all cannot be caught by an IRR row (Section 8.5). Both stand in signoff/pending. The area rows of the six sections are stretch rows that the drawn sections miss (Section 6), and they stand there too, with their figures. Under mismatch the section outputs sit 31 to 80 mV from their `vcm` (Section 8.3), which no row judges.

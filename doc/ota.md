@@ -106,7 +106,23 @@ The figure is compared with a transient once, by `make test` at the typical corn
 
 The test requires the design to keep 45 degrees with a single extremum, the case to stay under 20 degrees with three extrema or more, its ring to lie within 25 % of its unity-gain frequency, the outputs to move apart by less than 0.1 % of the common-mode step, and the differential loop of section 1 (`ota_loop_s1`) to stay within 1 degree while the common-mode figure falls by 40 degrees or more. The case leaves that differential margin at 72.42 degrees against the design's 72.43, so the figure does not come from the differential loop. On the extracted netlist at typical, `ota_cmring` also shows a single extremum (5.74 mV peak, 0.0015 mV between the outputs).
 
-The startup row holds at every corner with a 1 ns step, and one run of the same bench lengthened to 200 us at ss_1v71_m40 (1 ns step, outside CI) ended 0.0001 mV from the quiescent level over its last 2 us.
+`ota_startup` runs the default trapezoidal method at a maximum step of 5 ns. The case `cm_limit_cycle` still fails the startup row at that step, with 118.16 mV at ss_1v71_m40 in the sign-off, where the benches' replica follows the faulted OTA (Section 7), and 111.71 mV with the design's replica, against 126.5 mV at 1 ns, while Gear integration at 10 ns hid the same oscillation. The startup row holds at every corner at 5 ns, as it did at 1 ns, and one run of the bench lengthened to 200 us at ss_1v71_m40 (1 ns step, outside CI) ended 0.0001 mV from the quiescent level over its last 2 us. The table below gives the figure at each corner at both steps, from `signoff run signoff/ota.toml -v` on the working tree (5 ns) and from the table of Section 5 (1 ns).
+
+| Corner | startup at 5 ns (mV) | startup at 1 ns (mV) |
+|---|---|---|
+| typical | 0.0004 | 0.0004 |
+| tt_1v71_m40 | 0.0003 | 0.0003 |
+| tt_1v71_125 | 0.0002 | 0.0002 |
+| tt_1v89_m40 | 0.0007 | 0.0005 |
+| tt_1v89_125 | 0.0003 | 0.0003 |
+| ss_1v71_m40 | 0.0005 | 0.0005 |
+| ss_1v71_125 | 0.0004 | 0.0003 |
+| ss_1v89_m40 | 0.0004 | 0.0004 |
+| ss_1v89_125 | 0.0001 | 0.0001 |
+| ff_1v71_m40 | 0.0005 | 0.0005 |
+| ff_1v71_125 | 0.0004 | 0.0004 |
+| ff_1v89_m40 | 0.0007 | 0.0002 |
+| ff_1v89_125 | 0.0003 | 0.0003 |
 
 ## 5 Figures
 
@@ -129,7 +145,7 @@ The table below holds every row at every corner from `signoff run signoff/ota.to
 | ff_1v89_m40 | 70.63 | 100.62 | 0.395 | 84.30 | 2.938 | 55.5 | 0.0002 | 1 |
 | ff_1v89_125 | 62.24 | 110.32 | 1.842 | 79.71 | 3.654 | 61.0 | 0.0003 | 1 |
 
-The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`, 1 ns step) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
+The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`, then at a 1 ns step, now at 5 ns as Section 4 gives) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
 
 The same run sampled device mismatch ten times at the typical corner with fixed seeds. The gain ranged from 69.60 to 70.02 dB, the supply current from 0.441 to 0.451 mA and the CMRR from 54.59 to 84.32 dB, so the three mismatch rows hold.
 
@@ -156,7 +172,7 @@ The output common mode sits within 3 mV of the trip point at every corner, so th
 
 Every bench holds the OTA's DC point with each input halfway between its output and a diode-connected unit inverter (benches/replica.inc), through 1 Gohm at DC, or through the section's resistors. The source level thus follows the trip point over the corners, as the sections' `vcm` replica will, and the common mode has one operating point.
 
-Figure 1 shows the open-loop differential response at the typical corner from the same run (`ota_ac`, written to ota_ac_bode.txt). Figure 2 shows the THD against the differential output of the eight bisection steps of `ota_thd` at three corners. Both were drawn by `python3 design/plot_ota.py BODE_TXT THD_LOG ... doc` from the run folders of that run.
+Figure 1 shows the open-loop differential response at the typical corner from the same run (`ota_ac`, written to ota_ac_bode.txt). Figure 2 shows the THD against the differential output of the eight bisection steps of `ota_thd` at three corners. Both were drawn by `.venv/bin/python3 design/plot_ota.py BODE_TXT THD_LOG ... doc` from the run folders of that run.
 
 ![Figure 1, open-loop response at the typical corner](ota_bode.png)
 
@@ -178,13 +194,13 @@ Three planted faults run in every sign-off of signoff/ota.toml. Each is a patch 
 |---|---|---|---|
 | no_cmff | removes the CMFF inverters (tests/faults/) | `cmrr` | -0.15 dB at ss_1v71_m40, 7 corners below 50 dB |
 | weak_cmfb | CMFB from five units to two (tests/faults/) | `cm_states` | 2 sign changes at every corner |
-| cm_limit_cycle | puts back the OTA of commit 29fe71a (tests/cases/) | `startup` | 126.5 mV at ss_1v71_m40, 4 corners above 50 mV |
+| cm_limit_cycle | puts back the OTA of commit 29fe71a (tests/cases/) | `startup` | 118.16 mV at ss_1v71_m40 at the 5 ns step, 4 corners above 50 mV (126.5 mV and 4 corners at 1 ns) |
 
-Without the CMFF, the CMRR falls below 50 dB at seven corners and lies between 50 and 51.8 dB at the other six, so the fault is caught with little room at those six.
+Each fault rebuilds build/benches/replica.inc from its patched schematic, so the benches bias the faulted OTA at its own unit inverter's trip point. For `cm_limit_cycle` (nfet 0.84, pfet 1.68, l 0.35 um) that moves the figure at ss_1v71_m40 from 111.71 mV with the design's replica to 118.16 mV, the figure of the sign-off run in `make test` on the working tree, which `signoff sim signoff/ota.toml ota_startup --corner ss_1v71_m40 --samples 0` on a patched copy gave too. Without the CMFF, the CMRR falls below 50 dB at seven corners and lies between 50 and 51.8 dB at the other six, so the fault is caught with little room at those six.
 
 ## 8 Crossing corners
 
-The crossing corners of the plan were run once on the extracted netlist, outside CI, by `signoff sim signoff/study/ota_crossings.toml BENCH --corner NAME --samples 0` for each bench. Slow and cold (ss_1v71_m40) and fast and hot at low supply (ff_1v71_125) are corners of signoff/ota.toml already. The two passive crossings are defined in signoff/study/ota_crossings.toml, and every row holds there, as the table below shows (startup with the 1 ns step).
+The crossing corners of the plan were run once on the extracted netlist, outside CI, by `signoff sim signoff/study/ota_crossings.toml BENCH --corner NAME --samples 0` for each bench. Slow and cold (ss_1v71_m40) and fast and hot at low supply (ff_1v71_125) are corners of signoff/ota.toml already. The two passive crossings are defined in signoff/study/ota_crossings.toml, and every row holds there, as the table below shows (startup with the 1 ns step of that run).
 
 | Corner | Process, supply, temperature, passives | gain (dB) | gm (mS) | idd (mA) | cmrr (dB) | swing (Vpp) | margin (deg) | loop_s1 (deg) | loop_s6 (deg) | startup (mV) | states |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -193,7 +209,7 @@ The crossing corners of the plan were run once on the extracted netlist, outside
 
 ## 9 Run time
 
-The whole sign-off run of signoff/ota.toml took 14 min 44 s on an eight-core machine (59.6 min of processor time), of which the spec items took 380 s and the three faults 502 s. The slowest runs were `ota_startup` at 146 s (typical, 22 us at a 1 ns step), the startup runs of the fault `cm_limit_cycle` at up to 116 s, and `ota_thd` at 48 s. Every other bench finished within 6 s. `ota_startup` sets `minutes` to 5, `ota_thd` to 1.5 and the others to 1. A two-core machine needs about half an hour for this configuration.
+The whole sign-off run of signoff/ota.toml took 14 min 44 s on an eight-core machine (59.6 min of processor time) with `ota_startup` at a 1 ns step, of which the spec items took 380 s and the three faults 502 s. At the 5 ns step the same run on the working tree took 5 min 28 s (26.3 min of processor time), of which the spec items took 168 s and the faults 160 s. One `ota_startup` run at typical on one thread took 22.0 s at 5 ns against 102.2 s at 1 ns, two runs side by side on this machine. `ota_thd` took 48 s, and every other bench finished within 6 s. `ota_startup` sets `minutes` to 5, `ota_thd` to 1.5 and the others to 1.
 
 ## 10 Design review
 

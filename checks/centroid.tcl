@@ -134,7 +134,7 @@ proc centroid::ext_devices {path} {
 # labels only, and extracts it. Returns {scale rects devices}, where
 # scale is um per internal unit.
 proc centroid::read_layout {layout cell work} {
-    shapes::read_text $layout layout
+    shapes::check_gds $layout
     if {[cellname list exists $cell] ne "0"} {
         error "cell $cell is loaded already"
     }
@@ -283,7 +283,9 @@ proc centroid::judge {map units} {
     foreach unit $units {
         set top [dict get $unit top]
         set bottom [dict get $unit bottom]
-        if {$top in $dummies} {
+        # A dummy has both plates on one tie net. A plate left floating
+        # or on a capacitor net makes it a stray unit.
+        if {$top in $dummies && $bottom eq $top} {
             continue
         }
         if {[dict exists $owner "$top $bottom"]} {

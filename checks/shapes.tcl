@@ -35,6 +35,46 @@ proc shapes::read_text {path what} {
     return $text
 }
 
+# Magic reports a broken GDS file on its console and reads on, so a
+# file cut short can still yield the top cell. The record chain is
+# walked before Magic reads the file: a HEADER record, lengths of at
+# least four even bytes that end inside the file, known record types,
+# and an ENDLIB record followed by nothing but zero padding.
+proc shapes::check_gds {path} {
+    check_file $path layout
+    set channel [open $path rb]
+    set data [read $channel]
+    close $channel
+    set size [string length $data]
+
+    if {$size < 4 || ![binary scan $data @2cu type] || $type != 0} {
+        error "layout $path is not a GDS file, it does not start with a HEADER record"
+    }
+    set position 0
+    while {1} {
+        if {$position + 4 > $size} {
+            error "layout $path ends without an ENDLIB record"
+        }
+        binary scan $data @${position}Sucu length type
+        if {$length < 4 || $length % 2} {
+            error "layout $path holds a record of length $length at byte $position"
+        }
+        if {$type > 0x3b} {
+            error "layout $path holds the unknown record type $type at byte $position"
+        }
+        if {$position + $length > $size} {
+            error "layout $path is cut short inside the record at byte $position"
+        }
+        incr position $length
+        if {$type == 4} {
+            break
+        }
+    }
+    if {[string trimright [string range $data $position end] \x00] ne ""} {
+        error "layout $path holds data after its ENDLIB record"
+    }
+}
+
 # Rectangles of the given layers in a saved .mag file, in internal
 # units. Magic writes a file in lambda when every coordinate allows it,
 # and in smaller steps under a magscale line otherwise, so each file is

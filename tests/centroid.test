@@ -168,7 +168,7 @@ proc cen_row_items {shift {last_top ta} {last_bottom ba}} {
         {unit 8 0 4 4 tb bb} \
         {unit 16 0 4 4 {} {}} \
         [list unit [expr {24 + $shift}] 0 4 4 $last_top $last_bottom] \
-        {unit 40 0 4 4 vss {}}]
+        {unit 40 0 4 4 vss vss}]
     return [concat $items [cen_bridge 8 16 0 4 4]]
 }
 
@@ -305,6 +305,56 @@ test cen-stray-3 {a capacitor of the map with no unit fails} -body {
 } -result {1 {centroid: FAIL t_cen_extra: no unit of c in the layout}}
 
 # ------------------------------------------------------------
+#  Dummy plates
+# ------------------------------------------------------------
+# The row with its left dummy's bottom label changed and any extra
+# shapes added. The metal3 links join a dummy plate to the plate of the
+# nearest a unit, at the left or the right end.
+set cen_link_left  {shape m3 -3.9 1 0.1 2}
+set cen_link_right {shape m3 28.1 1 39.9 2}
+
+proc cen_dummy_items {bottom args} {
+    return [concat [lreplace [cen_row_items 0] 0 0 [list unit -8 0 4 4 vss $bottom]] $args]
+}
+
+test cen-dummy-1 {a dummy plate joined to a capacitor plate at the left end fails} -body {
+    cen_last [cen_layout t_cen_dummy_1 [cen_dummy_items {} $cen_link_left]] \
+        [cen_row_map dummy_1 t_cen_dummy_1]
+} -result {1 {centroid: FAIL t_cen_dummy_1: 1 unit of no capacitor, the first at -6.000 2.000 um (top vss, bottom ba)}}
+
+test cen-dummy-2 {a dummy plate joined to a capacitor plate at the right end fails} -body {
+    cen_last [cen_layout t_cen_dummy_2 [cen_dummy_items vss $cen_link_right]] \
+        [cen_row_map dummy_2 t_cen_dummy_2]
+} -result {1 {centroid: FAIL t_cen_dummy_2: 1 unit of no capacitor, the first at 42.000 2.000 um (top vss, bottom ba)}}
+
+test cen-dummy-3 {both dummies joined to capacitor plates are counted} -body {
+    cen_last [cen_layout t_cen_dummy_3 [cen_dummy_items {} $cen_link_left $cen_link_right]] \
+        [cen_row_map dummy_3 t_cen_dummy_3]
+} -result {1 {centroid: FAIL t_cen_dummy_3: 2 units of no capacitor, the first at -6.000 2.000 um (top vss, bottom ba)}}
+
+test cen-dummy-4 {a dummy with its bottom plate on a net outside the map fails} -body {
+    cen_last [cen_layout t_cen_dummy_4 [cen_dummy_items vdd]] [cen_row_map dummy_4 t_cen_dummy_4]
+} -result {1 {centroid: FAIL t_cen_dummy_4: 1 unit of no capacitor, the first at -6.000 2.000 um (top vss, bottom vdd)}}
+
+test cen-dummy-5 {a dummy between two dummy nets of the map fails} -body {
+    cen_last [cen_layout t_cen_dummy_5 [cen_dummy_items vdd]] \
+        [cen_row_map dummy_5 t_cen_dummy_5 {"dummy vdd"}]
+} -result {1 {centroid: FAIL t_cen_dummy_5: 1 unit of no capacitor, the first at -6.000 2.000 um (top vss, bottom vdd)}}
+
+test cen-dummy-6 {a dummy with its bottom plate left floating fails} -body {
+    cen_last [cen_layout t_cen_dummy_6 [cen_dummy_items {}]] [cen_row_map dummy_6 t_cen_dummy_6]
+} -match regexp -result {^1 {centroid: FAIL t_cen_dummy_6: 1 unit of no capacitor, the first at -6\.000 2\.000 um \(top vss, bottom \S+#\)}$}
+
+test cen-dummy-8 {a dummy with both plates on its tie net passes} -body {
+    cen_last [cen_layout t_cen_dummy_8 [cen_dummy_items vss]] [cen_row_map dummy_8 t_cen_dummy_8]
+} -result {0 {centroid: PASS t_cen_dummy_8}}
+
+test cen-dummy-7 {a dummy with its top plate left floating fails} -body {
+    cen_last [cen_layout t_cen_dummy_7 [lreplace [cen_row_items 0] 0 0 {unit -8 0 4 4 {} vss}]] \
+        [cen_row_map dummy_7 t_cen_dummy_7]
+} -match regexp -result {^1 {centroid: FAIL t_cen_dummy_7: 1 unit of no capacitor, the first at -6\.000 2\.000 um \(top \S+#, bottom vss\)}$}
+
+# ------------------------------------------------------------
 #  Missing and garbled inputs
 # ------------------------------------------------------------
 set cen_row_gds [cen_layout t_cen_inputs [cen_row_items 0]]
@@ -345,6 +395,42 @@ test cen-input-7 {a layout with no capm fails} -body {
 test cen-input-8 {no arguments fail} -body {
     cen_last "" ""
 } -result {1 {centroid: FAIL unknown: expected a layout and a map, got 0 arguments}}
+
+# Magic reports a cut file on its console, reads it up to the cut and
+# still finds the cell.
+proc cen_bytes {name data} {
+    set path [file join $::cen_dir $name.gds]
+    set channel [open $path wb]
+    puts -nonewline $channel $data
+    close $channel
+    return $path
+}
+
+proc cen_row_bytes {} {
+    set channel [open $::cen_row_gds rb]
+    set data [read $channel]
+    close $channel
+    return $data
+}
+
+test cen-input-9 {a layout without its ENDLIB record fails} -body {
+    cen_last [cen_bytes t_cen_inputs_end [string range [cen_row_bytes] 0 end-4]] \
+        [cen_row_map inputs t_cen_inputs]
+} -result [list 1 "centroid: FAIL t_cen_inputs: layout [file join $cen_dir t_cen_inputs_end.gds] ends without an ENDLIB record"]
+
+test cen-input-10 {a layout cut inside a record fails} -body {
+    cen_last [cen_bytes t_cen_inputs_cut [string range [cen_row_bytes] 0 end-40]] \
+        [cen_row_map inputs t_cen_inputs]
+} -match regexp -result [format {^1 {centroid: FAIL t_cen_inputs: layout %s is cut short inside the record at byte \d+}$} \
+    [file join $cen_dir t_cen_inputs_cut.gds]]
+
+test cen-input-11 {a layout with data after its ENDLIB record fails} -body {
+    cen_last [cen_bytes t_cen_inputs_tail "[cen_row_bytes]\x00\x00junk"] [cen_row_map inputs t_cen_inputs]
+} -result [list 1 "centroid: FAIL t_cen_inputs: layout [file join $cen_dir t_cen_inputs_tail.gds] holds data after its ENDLIB record"]
+
+test cen-input-12 {a layout with zero padding after its ENDLIB record passes} -body {
+    cen_last [cen_bytes t_cen_inputs_pad "[cen_row_bytes][string repeat \x00 2048]"] [cen_row_map inputs t_cen_inputs]
+} -result {0 {centroid: PASS t_cen_inputs}}
 
 # ------------------------------------------------------------
 #  Map lines

@@ -13,28 +13,59 @@ file mkdir $trs_dir
 # ------------------------------------------------------------
 #  Stand-in OTA
 # ------------------------------------------------------------
-# 8 x 6 um with its own p+ ring on its edge and some metal1 and poly
-# inside. The check reads its box as 0 0 8 6 once the pwell that GDS
+# 8 x 6 um with its own p+ ring on its edge, some metal1 and poly inside
+# and the OTA's six pins as ports: vss on the ring's west side, vdd on
+# the metal1 and the signal pins on metal3 pads by the west and east
+# edges. The check reads its box as 0 0 8 6 once the pwell that GDS
 # input adds is gone.
-if {[dowel::cell_exists ota]} {
-    error "a cell named ota exists already"
+set trs_pins {
+    inp  m3 {0.4 1.3 1.2 1.7}
+    inn  m3 {6.8 1.3 7.6 1.7}
+    outp m3 {6.8 4.3 7.6 4.7}
+    outn m3 {0.4 4.3 1.2 4.7}
+    vdd  m1 {2 2 6 4}
+    vss  m1 {0.05 2.9 0.24 3.1}
 }
 set trs_inner [dowel::tap_ring_plan [dowel::tap_ring_check \
     {-cell ota -kind p -width 0.29 -gap 0 -box {0.29 0.29 7.71 5.71}}]]
-dowel::in_new_cell ota {
-    dowel::paint_shapes [dict get $trs_inner shapes]
-    dowel::paint_shapes {{m1 2 2 6 4} {poly 1 1 1.15 5}}
+
+# Draws the stand-in as cell name, with more shapes and labels on only
+# the listed ports. Painted in the same order, a copy saves as the same
+# tiles.
+proc trs_stand_in {name {shapes {}} {ports {inp inn outp outn vdd vss}}} {
+    dowel::in_new_cell $name {
+        dowel::paint_shapes [dict get $::trs_inner shapes]
+        dowel::paint_shapes {{m1 2 2 6 4} {poly 1 1 1.15 5}}
+        foreach {pin layer rect} $::trs_pins {
+            dowel::paint_shapes [list [list $layer {*}$rect]]
+        }
+        dowel::paint_shapes $shapes
+        set index 0
+        foreach {pin layer rect} $::trs_pins {
+            incr index
+            if {$pin in $ports} {
+                dowel::put_label $pin $layer $rect $index
+            }
+        }
+    }
 }
+
+if {[dowel::cell_exists ota]} {
+    error "a cell named ota exists already"
+}
+trs_stand_in ota
 
 # ------------------------------------------------------------
 #  Test layouts
 # ------------------------------------------------------------
-# Items are {ota x y}, {place cell x y}, {ring x0 y0 x1 y1 gap net}
-# (paint in the top cell), {ring_cell x0 y0 x1 y1 gap net} (a cell of
-# its own placed at 0 0), {cut x0 y0 x1 y1} (every layer erased),
-# {shape layer x0 y0 x1 y1} and {label text layer x0 y0 x1 y1}. A ring
-# is 0.29 um wide at the given gap around the box, and a net other than
-# "" puts that label on its left metal1 side, in the top cell.
+# Items are {ota x y}, {place cell x y}, {copy cell x y shapes ports}
+# (a stand-in of another name with more shapes and the listed ports),
+# {ring x0 y0 x1 y1 gap net} (paint in the top cell), {ring_cell x0 y0
+# x1 y1 gap net} (a cell of its own placed at 0 0), {cut x0 y0 x1 y1}
+# (every layer erased), {shape layer x0 y0 x1 y1}, {via from to x y}
+# and {label text layer x0 y0 x1 y1}. A ring is 0.29 um wide at the
+# given gap around the box, and a net other than "" puts that label on
+# its left metal1 side, in the top cell.
 proc trs_ring_label {item} {
     lassign $item - x0 y0 x1 y1 gap net
     if {$net eq ""} {
@@ -70,12 +101,19 @@ proc trs_draw {cell items} {
             place {
                 dowel::place {*}[lrange $item 1 3]
             }
+            copy {
+                dowel::place {*}[lrange $item 1 3]
+            }
             cut {
                 dowel::set_box [lrange $item 1 4]
                 erase
             }
             shape {
                 dowel::paint_shapes [list [lrange $item 1 end]]
+            }
+            via {
+                lassign $item - from to x y
+                dowel::via -from $from -to $to -at [list $x $y]
             }
             label {
                 lassign $item - text layer x0 y0 x1 y1
@@ -88,9 +126,14 @@ proc trs_draw {cell items} {
     }
 }
 
-# Draws a cell, writes its GDS and deletes the cell and its ring cells,
-# so the check reads only the file. Returns the GDS path.
+# Draws a cell, writes its GDS and deletes the cell and every child but
+# ota, so the check reads only the file. Returns the GDS path.
 proc trs_layout {cell items} {
+    foreach item $items {
+        if {[lindex $item 0] eq "copy" && ![dowel::cell_exists [lindex $item 1]]} {
+            trs_stand_in [lindex $item 1] [lindex $item 4] [lindex $item 5]
+        }
+    }
     dowel::in_new_cell $cell {
         trs_draw $cell $items
     }
@@ -242,6 +285,76 @@ test trs-gap-corner {tap that meets at a corner only leaves a gap} -body {
     "tap_rings: FAIL t_trs_corner: ota_0 is not enclosed by a closed p+ tap ring, 1 of 2 OTA instances failing"]]
 
 # ------------------------------------------------------------
+#  N-well over a ring
+# ------------------------------------------------------------
+# The west side of the first ring runs from -0.79 to -0.5 um. GDS input
+# keeps p+ tap in n-well as tap but drops its contacts, so a ring in
+# n-well on every side would otherwise read as unlabelled.
+test trs-well-west {n-well over the west side of a ring fails} -body {
+    trs_check [trs_layout t_trs_well_west [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {shape nwell -1.5 -1.5 -0.1 7.5}]]
+} -result [list 1 [list "$trs_line_a  ring in n-well" "$trs_line_b  ring on vss" \
+    "tap_rings: FAIL t_trs_well_west: ota_0 is enclosed by a p+ tap ring that lies in n-well on the west side, 1 of 2 OTA instances failing"]]
+
+test trs-well-all {n-well over every side of a ring fails} -body {
+    trs_check [trs_layout t_trs_well_all [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] \
+        {shape nwell -1.5 -1.5 9.5 -0.1} {shape nwell -1.5 6.1 9.5 7.5} \
+        {shape nwell -1.5 -0.1 -0.1 6.1} {shape nwell 8.1 -0.1 9.5 6.1}]]
+} -result [list 1 [list "$trs_line_a  ring in n-well" "$trs_line_b  ring on vss" \
+    "tap_rings: FAIL t_trs_well_all: ota_0 is enclosed by a p+ tap ring that lies in n-well on the north, east, south and west sides, 1 of 2 OTA instances failing"]]
+
+test trs-well-touch {n-well that touches the ring's outer edge passes} -body {
+    trs_check [trs_layout t_trs_well_touch [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {shape nwell -1.5 -1.5 -0.79 7.5}]]
+} -result [list 0 [list "$trs_line_a  ring on vss" "$trs_line_b  ring on vss" \
+    "tap_rings: PASS t_trs_well_touch"]]
+
+# GDS input grows pwell over this n-well from the rest of the side, so
+# the check must take the n-well from its own copy of the layout
+test trs-well-step {n-well one grid step into the ring fails} -body {
+    trs_final [trs_layout t_trs_well_step [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {shape nwell -1.5 -1.5 -0.785 7.5}]]
+} -result {1 {tap_rings: FAIL t_trs_well_step: ota_0 is enclosed by a p+ tap ring that lies in n-well on the west side, 1 of 2 OTA instances failing}}
+
+test trs-well-corner {n-well over a corner only names the corner} -body {
+    trs_final [trs_layout t_trs_well_corner [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {shape nwell -1.5 -1.5 -0.6 -0.6}]]
+} -result {1 {tap_rings: FAIL t_trs_well_corner: ota_0 is enclosed by a p+ tap ring that lies in n-well at the south-west corner, 1 of 2 OTA instances failing}}
+
+test trs-well-other {n-well over the second OTA's ring names that OTA} -body {
+    trs_check [trs_layout t_trs_well_other [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {shape nwell 28.6 -1.5 29.5 7.5}]]
+} -result [list 1 [list "$trs_line_a  ring on vss" "$trs_line_b  ring in n-well" \
+    "tap_rings: FAIL t_trs_well_other: ota_1 is enclosed by a p+ tap ring that lies in n-well on the east side, 1 of 2 OTA instances failing"]]
+
+# Rings at 0.5 and 1.5 um around one OTA. N-well is named before the
+# net of the other ring, whichever of the two it covers.
+test trs-well-outer {n-well over the outer of two rings, the inner on vdd} -body {
+    trs_check [trs_layout t_trs_well_outer [list {ota 0 0} \
+        [list ring {*}$trs_a 0.5 vdd] [list ring {*}$trs_a 1.5 vss] {shape nwell -2.2 -2.2 -1.4 8.2}]]
+} -result [list 1 [list "$trs_line_a  ring in n-well" \
+    "tap_rings: FAIL t_trs_well_outer: ota_0 is enclosed by a p+ tap ring that lies in n-well on the west side, 1 of 1 OTA instance failing"]]
+
+test trs-well-inner {n-well over the inner of two rings, the outer on vdd} -body {
+    trs_check [trs_layout t_trs_well_inner [list {ota 0 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_a 1.5 vdd] {shape nwell -1.2 -1.2 -0.4 7.2}]]
+} -result [list 1 [list "$trs_line_a  ring in n-well" \
+    "tap_rings: FAIL t_trs_well_inner: ota_0 is enclosed by a p+ tap ring that lies in n-well on the west side, 1 of 1 OTA instance failing"]]
+
+test trs-well-spare {a clear vss ring around a ring in n-well passes} -body {
+    trs_check [trs_layout t_trs_well_spare [list {ota 0 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_a 1.5 vss] {shape nwell -1.2 -1.2 -0.4 7.2}]]
+} -result [list 0 [list "$trs_line_a  ring on vss" "tap_rings: PASS t_trs_well_spare"]]
+
+test trs-well-both {two rings in n-well on different sides are both named} -body {
+    trs_check [trs_layout t_trs_well_both [list {ota 0 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_a 1.5 vss] \
+        {shape nwell -1.2 -1.2 -0.4 7.2} {shape nwell 9.4 -2.2 10.2 8.2}]]
+} -result [list 1 [list "$trs_line_a  rings in n-well" \
+    "tap_rings: FAIL t_trs_well_both: ota_0 is enclosed by p+ tap rings that lie in n-well on the east and west sides, 1 of 1 OTA instance failing"]]
+
+# ------------------------------------------------------------
 #  Nets
 # ------------------------------------------------------------
 test trs-net-vdd {a ring tied to vdd fails} -body {
@@ -266,6 +379,44 @@ test trs-net-two {two rings on other nets are both named} -body {
     trs_final [trs_layout t_trs_two [list {ota 0 0} \
         [list ring {*}$trs_a 0.5 vdd] [list ring {*}$trs_a 1.5 {}]]]
 } -result {1 {tap_rings: FAIL t_trs_two: ota_0 is enclosed only by p+ tap rings on an unlabelled net, vdd, not vss, 1 of 1 OTA instance failing}}
+
+# ------------------------------------------------------------
+#  Shorts through subcells
+# ------------------------------------------------------------
+# A metal3 stub leaves the stand-in's inp pad west across the first
+# ring, as a section's input does, and a via stack from the ring's
+# metal1 at -0.645 um meets it. The net is named only by the port.
+set trs_stub_a {{shape m3 -1.5 1.3 0.6 1.7} {via m1 m3 -0.645 1.5}}
+set trs_stub_b {{shape m3 18.5 1.3 20.6 1.7} {via m1 m3 19.355 1.5}}
+
+test trs-short-1 {a vss ring shorted to an OTA input fails} -body {
+    trs_check [trs_layout t_trs_short_1 [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {*}$trs_stub_a]]
+} -result [list 1 [list "$trs_line_a  ring on ota_0.inp+vss" "$trs_line_b  ring on vss" \
+    "tap_rings: FAIL t_trs_short_1: ota_0 is enclosed only by a p+ tap ring on ota_0.inp+vss, not vss, 1 of 2 OTA instances failing"]]
+
+test trs-short-2 {the short on the second OTA names that OTA} -body {
+    trs_check [trs_layout t_trs_short_2 [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss] {*}$trs_stub_b]]
+} -result [list 1 [list "$trs_line_a  ring on vss" "$trs_line_b  ring on ota_1.inp+vss" \
+    "tap_rings: FAIL t_trs_short_2: ota_1 is enclosed only by a p+ tap ring on ota_1.inp+vss, not vss, 1 of 2 OTA instances failing"]]
+
+test trs-short-3 {a ring without a label on an OTA input fails} -body {
+    trs_final [trs_layout t_trs_short_3 [list {ota 0 0} \
+        [list ring {*}$trs_a 0.5 {}] {*}$trs_stub_a]]
+} -result {1 {tap_rings: FAIL t_trs_short_3: ota_0 is enclosed only by a p+ tap ring on ota_0.inp, not vss, 1 of 1 OTA instance failing}}
+
+# A net named in the top cell is named by that label alone
+test trs-short-4 {a vdd ring shorted to an OTA input is named vdd} -body {
+    trs_final [trs_layout t_trs_short_4 [list {ota 0 0} \
+        [list ring {*}$trs_a 0.5 vdd] {*}$trs_stub_a]]
+} -result {1 {tap_rings: FAIL t_trs_short_4: ota_0 is enclosed only by a p+ tap ring on vdd, not vss, 1 of 1 OTA instance failing}}
+
+# Against the OTA edge the ring joins the stand-in's own ring, whose vss
+# port is its only label
+test trs-short-5 {a ring tied to vss through the OTA's vss port passes} -body {
+    trs_check [trs_layout t_trs_short_5 [list {ota 0 0} [list ring {*}$trs_a 0 {}]]]
+} -result [list 0 [list "$trs_line_a  ring on vss" "tap_rings: PASS t_trs_short_5"]]
 
 # ------------------------------------------------------------
 #  Missing rings and OTAs
@@ -298,6 +449,106 @@ test trs-ring-nested {an OTA inside another subcell fails} -setup {
         cellname delete t_trs_holder
     }
 } -result {1 {tap_rings: FAIL t_trs_deep: cell ota is placed inside t_trs_holder, and only instances in t_trs_deep are checked}}
+
+# ------------------------------------------------------------
+#  OTAs under other names
+# ------------------------------------------------------------
+# A copy has the stand-in's paint and no labels, as a flattened copy
+# or a merge leaves it. A cell with all six OTA ports is an OTA
+# whatever its paint, and the extra metal1 keeps it from being a copy.
+set trs_line_copy [format "tap_rings: %-10s box 20.000 0.000 28.000 6.000 um" ota_b_0]
+set trs_line_amp [format "tap_rings: %-10s box 20.000 0.000 28.000 6.000 um" t_trs_amp_0]
+set trs_extra {{m1 3 4.5 5 5.5}}
+
+test trs-copy-1 {a copy of ota without a ring fails} -body {
+    trs_check [trs_layout t_trs_copy_1 [list {ota 0 0} {copy ota_b 20 0 {} {}} \
+        [list ring {*}$trs_a 0.5 vss]]]
+} -result [list 1 [list "$trs_line_a  ring on vss" "$trs_line_copy  no closed ring" \
+    "tap_rings: FAIL t_trs_copy_1: ota_b_0 (ota_b, a copy of ota) is not enclosed by a closed p+ tap ring, 1 of 2 OTA instances failing"]]
+
+test trs-copy-2 {a copy of ota in its own ring passes} -body {
+    trs_check [trs_layout t_trs_copy_2 [list {ota 0 0} {copy ota_b 20 0 {} {}} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss]]]
+} -result [list 0 [list "$trs_line_a  ring on vss" "$trs_line_copy  ring on vss" \
+    "tap_rings: PASS t_trs_copy_2"]]
+
+test trs-copy-3 {a ringed copy and ota without a ring names ota_0} -body {
+    trs_check [trs_layout t_trs_copy_3 [list {ota 0 0} {copy ota_b 20 0 {} {}} \
+        [list ring {*}$trs_b 0.5 vss]]]
+} -result [list 1 [list "$trs_line_a  no closed ring" "$trs_line_copy  ring on vss" \
+    "tap_rings: FAIL t_trs_copy_3: ota_0 is not enclosed by a closed p+ tap ring, 1 of 2 OTA instances failing"]]
+
+test trs-copy-4 {a cell with the OTA's ports and no ring fails} -body {
+    trs_check [trs_layout t_trs_copy_4 [list {ota 0 0} \
+        [list copy t_trs_amp 20 0 $trs_extra {inp inn outp outn vdd vss}] [list ring {*}$trs_a 0.5 vss]]]
+} -result [list 1 [list "$trs_line_a  ring on vss" "$trs_line_amp  no closed ring" \
+    "tap_rings: FAIL t_trs_copy_4: t_trs_amp_0 (t_trs_amp, with the ports of ota) is not enclosed by a closed p+ tap ring, 1 of 2 OTA instances failing"]]
+
+# With no cell named ota in the layout, the ports still find the OTA
+test trs-copy-5 {a cell with the OTA's ports is found without ota} -body {
+    trs_check [trs_layout t_trs_copy_5 [list \
+        [list copy t_trs_amp 20 0 $trs_extra {inp inn outp outn vdd vss}] [list ring {*}$trs_b 0.5 vdd]]]
+} -result [list 1 [list "$trs_line_amp  ring on vdd" \
+    "tap_rings: FAIL t_trs_copy_5: t_trs_amp_0 (t_trs_amp, with the ports of ota) is enclosed only by a p+ tap ring on vdd, not vss, 1 of 1 OTA instance failing"]]
+
+test trs-copy-nested {a copy of ota inside another subcell fails} -setup {
+    trs_stand_in t_trs_inside {} {}
+    dowel::in_new_cell t_trs_holder_copy {
+        dowel::place t_trs_inside 0 0
+    }
+} -body {
+    trs_final [trs_layout t_trs_deep_copy [list {ota 20 0} {place t_trs_holder_copy 0 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss]]]
+} -cleanup {
+    foreach trs_cell {t_trs_holder_copy t_trs_inside} {
+        if {[dowel::cell_exists $trs_cell]} {
+            cellname delete $trs_cell
+        }
+    }
+} -result {1 {tap_rings: FAIL t_trs_deep_copy: cell t_trs_inside is placed inside t_trs_holder_copy, and only instances in t_trs_deep_copy are checked}}
+
+# ------------------------------------------------------------
+#  OTA count against the schematic
+# ------------------------------------------------------------
+# blocks/arcpf/arcpf_s1.spice places two OTAs, so a layout of that name
+# must hold two. One more shape stops a copy from counting, and so does
+# one port less on a cell that is not a copy.
+test trs-count-1 {a section with its two OTAs ringed passes} -body {
+    trs_check [trs_layout arcpf_s1 [list {ota 0 0} {ota 20 0} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss]]]
+} -result [list 0 [list "$trs_line_a  ring on vss" "$trs_line_b  ring on vss" \
+    "tap_rings: PASS arcpf_s1"]]
+
+test trs-count-2 {a section with one OTA fails} -body {
+    trs_check [trs_layout arcpf_s1 [list {ota 0 0} [list ring {*}$trs_a 0.5 vss]]]
+} -result [list 1 [list "$trs_line_a  ring on vss" \
+    "tap_rings: FAIL arcpf_s1: 1 OTA instance found in arcpf_s1, and its schematic blocks/arcpf/arcpf_s1.spice has 2"]]
+
+test trs-count-3 {a section with no OTA fails} -body {
+    trs_check [trs_layout arcpf_s1 [list [list ring {*}$trs_a 0.5 vss]]]
+} -result {1 {{tap_rings: FAIL arcpf_s1: no instance of ota in arcpf_s1, and its schematic blocks/arcpf/arcpf_s1.spice has 2}}}
+
+test trs-count-4 {a copy counts as one of the section's OTAs} -body {
+    trs_final [trs_layout arcpf_s1 [list {ota 0 0} {copy ota_b 20 0 {} {}} \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss]]]
+} -result {0 {tap_rings: PASS arcpf_s1}}
+
+test trs-count-5 {a copy with one more shape and no ports does not count} -body {
+    trs_check [trs_layout arcpf_s1 [list {ota 0 0} [list copy ota_c 20 0 $trs_extra {}] \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss]]]
+} -result [list 1 [list "$trs_line_a  ring on vss" \
+    "tap_rings: FAIL arcpf_s1: 1 OTA instance found in arcpf_s1, and its schematic blocks/arcpf/arcpf_s1.spice has 2"]]
+
+test trs-count-6 {a cell with five of the six OTA ports does not count} -body {
+    trs_check [trs_layout arcpf_s1 [list {ota 0 0} [list copy t_trs_five 20 0 $trs_extra {inp inn outp outn vdd}] \
+        [list ring {*}$trs_a 0.5 vss] [list ring {*}$trs_b 0.5 vss]]]
+} -result [list 1 [list "$trs_line_a  ring on vss" \
+    "tap_rings: FAIL arcpf_s1: 1 OTA instance found in arcpf_s1, and its schematic blocks/arcpf/arcpf_s1.spice has 2"]]
+
+test trs-count-7 {too few OTAs is named before a missing ring} -body {
+    trs_check [trs_layout arcpf_s1 {{ota 0 0}}]
+} -result [list 1 [list "$trs_line_a  no closed ring" \
+    "tap_rings: FAIL arcpf_s1: 1 OTA instance found in arcpf_s1, and its schematic blocks/arcpf/arcpf_s1.spice has 2"]]
 
 # ------------------------------------------------------------
 #  First failing instance
@@ -415,6 +666,62 @@ test trs-input-14 {four arguments fail} -body {
 } -result {1 {tap_rings: FAIL unknown: expected a layout, a cell and a work folder at most, got 4 arguments}}
 
 # ------------------------------------------------------------
+#  Schematics
+# ------------------------------------------------------------
+proc trs_spice {name lines} {
+    set path [file join $::trs_dir $name.spice]
+    set channel [open $path w]
+    puts $channel [join $lines \n]
+    close $channel
+    return $path
+}
+
+proc trs_subcircuit {name lines} {
+    set path [trs_spice $name $lines]
+    if {[catch {tap_rings::subcircuit $path amp} result]} {
+        return [string map [list [tap_rings::relative $path] SPICE] $result]
+    }
+    return $result
+}
+
+test trs-sch-1 {the section schematic places two OTAs} {
+    tap_rings::schematic_otas arcpf_s1
+} {2 blocks/arcpf/arcpf_s1.spice}
+
+test trs-sch-2 {a cell without a schematic asks for no count} {
+    tap_rings::schematic_otas t_trs_pass
+} {0 {}}
+
+test trs-sch-3 {the OTA pins come from its schematic} {
+    tap_rings::ota_pins
+} {inp inn outp outn vdd vss}
+
+test trs-sch-4 {continuation lines, comments and case are read as SPICE} {
+    trs_subcircuit joined {"* amp" ".SUBCKT amp a b" "+ c" "XU1 a b" "+ OTA" "* xu3 a b ota"
+        "xu2 a b c ota w=1" "R1 a b 1k" ".ends amp"}
+} {{a b c} {{XU1 OTA} {xu2 ota}}}
+
+test trs-sch-5 {a schematic without the subcircuit fails} {
+    trs_subcircuit other {".subckt buffer a b" "Xu1 a b ota" ".ends"}
+} {schematic SPICE holds no subcircuit amp}
+
+test trs-sch-6 {a subcircuit without .ends fails} {
+    trs_subcircuit open {".subckt amp a b" "Xu1 a b ota"}
+} {schematic SPICE ends inside the subcircuit amp}
+
+test trs-sch-7 {an instance without a cell fails} {
+    trs_subcircuit bare {".subckt amp a b" "Xu1 w=1" ".ends"}
+} {schematic SPICE holds the instance Xu1 without a cell}
+
+test trs-sch-8 {a subcircuit opened inside another fails} {
+    trs_subcircuit nested {".subckt amp a b" ".subckt inner a" ".ends" ".ends"}
+} {schematic SPICE opens inner inside the subcircuit amp}
+
+test trs-sch-9 {a missing schematic fails} -body {
+    tap_rings::subcircuit [file join $trs_dir none.spice] amp
+} -returnCodes error -result "schematic [file join $trs_dir none.spice] does not exist"
+
+# ------------------------------------------------------------
 #  Saved layout lines
 # ------------------------------------------------------------
 proc trs_mag {lines} {
@@ -511,6 +818,46 @@ test trs-geo-11 {regions split at a corner and join along an edge} {
 test trs-geo-12 {tap inside every OTA box is dropped} {
     tap_rings::rings {{a {2 2 8 8}} {b {20 2 26 8}}} [concat [trs_square_ring] {{2 2 8 3} {20 2 26 3}}]
 } {{{{0 0 10 1} {0 1 1 9} {9 1 10 9} {0 9 10 10}}} {}}
+
+# N-well around the square ring
+test trs-geo-13 {n-well that only touches the ring leaves it clear} {
+    tap_rings::well_sides [trs_square_ring] {{-5 -5 0 20}} {2 2 8 8}
+} {{} {}}
+
+test trs-geo-14 {n-well one unit into the ring names the side} {
+    tap_rings::well_sides [trs_square_ring] {{-5 -5 1 20}} {2 2 8 8}
+} {west {}}
+
+test trs-geo-15 {n-well over a corner only names the corner} {
+    tap_rings::well_sides [trs_square_ring] {{-5 -5 1 1} {9 9 15 15}} {2 2 8 8}
+} {{} {north-east south-west}}
+
+test trs-geo-16 {n-well over the whole ring names every side in order} {
+    tap_rings::well_sides [trs_square_ring] {{-5 -5 20 20}} {2 2 8 8}
+} {{north east south west} {}}
+
+# ------------------------------------------------------------
+#  Net names
+# ------------------------------------------------------------
+test trs-names-1 {vss ports of subcells are vss} {
+    tap_rings::net_names {ota_0.ota_inv_a_0.vss ota_0.vss vss}
+} vss
+
+test trs-names-2 {of other labels only the least deep are named} {
+    tap_rings::net_names {arcpf_cap_s1_0.vi_p ota_0.inp ota_0.ota_inv_a_0.in vss}
+} {arcpf_cap_s1_0.vi_p ota_0.inp vss}
+
+test trs-names-3 {a top cell label hides the ports below it} {
+    tap_rings::net_names {ota_0.inp vdd}
+} vdd
+
+test trs-names-4 {a name that starts with vss is another net} {
+    tap_rings::net_names {ota_0.vss vssa}
+} {vss vssa}
+
+test trs-names-5 {no label names no net} {
+    tap_rings::net_names {}
+} {}
 
 tcltest::cleanupTests
 cellname delete ota

@@ -307,7 +307,16 @@ One `cascade` run on one thread took 19 to 20 s on this machine with nothing els
 
 ## 9 Checks and faults
 
-The tap-ring check (checks/tap_rings.tcl) reads a section's GDS in Magic, finds every instance of `ota`, takes the p+ tap outside the OTA boxes, and fails when any OTA is not enclosed by a closed ring whose net carries only the vss label, when no OTA is found, or when the layout is missing, cut short or unreadable. `make test` runs it on the six sections, and all pass. Its tests (tests/tap_rings.test) cover a gap of one contact pitch, a gap of one grid step, a ring tied to vdd, a ring around only one of two OTAs, one ring around both, no OTA at all, the OTA's own inner ring alone, missing and garbled layouts, and the first failing instance in both orders.
+The tap-ring check (checks/tap_rings.tcl) reads a section's GDS in Magic, finds every OTA, takes the p+ tap outside the OTA boxes, and fails when any OTA is not enclosed by a closed ring of p+ tap on vss alone and clear of n-well on every side, when it finds fewer OTAs than the section's schematic places, or when the layout is missing, cut short or unreadable. The rules it reads are listed below.
+
+| Rule | How the check reads it |
+|---|---|
+| every OTA is found | an instance of `ota`, a cell whose flattened paint equals that of `ota`, or a cell with every pin of `.subckt ota` as a port, so a copy named `ota_b` or `ota$1` is judged too; at least as many as blocks/arcpf/arcpf_sN.spice places (two) |
+| the ring is on vss alone | the flattened ring keeps every label with its instance path, and a label other than vss (`ota_0.vss` counts as vss) fails, so a via that shorts the ring to the unlabelled net of `ota_0.inp` names that net |
+| the ring is p+ tap outside n-well | n-well is read from a copy of the GDS that holds only n-well and the cell placements, because Magic's GDS input paints pwell around every tap over n-well that reaches less than 0.13 um into it, and any overlap names the side (for example "lies in n-well on the west side") |
+| the file is whole | the GDS record chain is walked before Magic reads it (shapes::check_gds in checks/shapes.tcl, shared with the centroid check) |
+
+`make test` runs it on the six sections, and all pass. Its tests (tests/tap_rings.test, 101 cases) cover a gap of one contact pitch, a gap of one grid step, a ring tied to vdd, a ring around only one of two OTAs, one ring around both, no OTA at all, the OTA's own inner ring alone, missing and garbled layouts, the first failing instance in both orders, rings shorted to an unlabelled net of an OTA port, OTAs as flattened copies or under other names, fewer OTAs than the schematic, schematics that are missing or garbled, and n-well over one side, every side, a corner or a touch of a ring.
 
 The planted faults of the sections are listed below.
 

@@ -81,7 +81,7 @@ Section 1's Cz into the I+ input is compared with the hand value tau_z1 / (2 pi 
 
 ## 7 Checks
 
-The centroid check (checks/centroid.tcl) reads a capacitor array's GDS in Magic, flattens and extracts it, finds every capm region with its extracted device and nets, leaves the units on the dummy net out, and fails when any capacitor's centroid lies more than 0.01 um from the centroid of all capacitor units, when a unit belongs to no capacitor of the map, or when the layout or the map is missing or unreadable. `make test` runs it on the six arrays, and every offset is below 0.00001 um. Its tests (tests/centroid.test) cover a unit moved one pitch, shifts just inside and just past the limit, a four-unit case worked by hand, the worse of two capacitors in both orders, stray units, and missing or garbled inputs.
+The centroid check (checks/centroid.tcl) reads a capacitor array's GDS in Magic, flattens and extracts it, finds every capm region with its extracted device and nets, leaves the dummy units out, and fails when any capacitor's centroid lies more than 0.01 um from the centroid of all capacitor units, when a unit belongs to no capacitor of the map, or when the layout or the map is missing or unreadable. A unit counts as a dummy only when both of its plates are on one tie net of the map (vss). A dummy whose bottom plate is joined to a capacitor's plate, left floating or tied to another net is a stray unit, because it would hang a unit-sized capacitor from its tie net onto that node. Before Magic reads the layout, the check walks the GDS record chain (shapes::check_gds in checks/shapes.tcl, shared with the tap-ring check) and refuses a file that does not end in an ENDLIB record followed only by zero padding, because Magic reads a file cut short up to the cut and still finds the cell. `make test` runs it on the six arrays, and every offset is below 0.00001 um. Its tests (tests/centroid.test) cover a unit moved one pitch, shifts just inside and just past the limit, a four-unit case worked by hand, the worse of two capacitors in both orders, stray units, dummies with a plate on a capacitor net at either end or both, on an outside net, between two tie nets or floating, files without ENDLIB, cut inside a record or with data after ENDLIB, and missing or garbled inputs. tests/pure/shapes.test tests the record walk on small files built in the test.
 
 The planted fault `cz_off_centroid` (tests/faults/cz_off_centroid.patch) swaps one cz_ip unit of section 1 with its cp_ip neighbour after the map check. LVS still matches, and the centroid check fails with cz_ip 4.77 um and cp_ip 9.75 um off the centroid.
 

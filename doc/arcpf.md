@@ -338,7 +338,14 @@ The arcpf sign-off before the cascade (six sections, twelve arrays and the OTA) 
 | 2e3e993 (sections) | 899 passed, 0 failed | 17 min 51 s, `make test` 1052 s | not printed then |
 | 726e9b1 (cascade) | 925 passed, 0 failed | 16 min 40 s, `make test` 986 s | 69.3 min (user 67.0, system 2.2) |
 
-No run limited to two cores was made for the cascade. The sign-off runs of the configurations still start one after another in tests/run, which leaves cores idle on a two-core machine (dowel-rack architecture, Section 10).
+With the power-up bench, tests/run starts the sign-off runs side by side, each on its share of the cores. The clean-clone runs of commit a2c250f gave the figures below.
+
+| Cores | Tests | Wall time | Processor time |
+|---|---|---|---|
+| 2 (`taskset -c 0,1`) | 1026 passed, 0 failed | 36.4 min | 62.1 min |
+| 6 (`taskset -c 2-7`, beside the two-core run) | 1026 passed, 0 failed | 15.3 min | 65.8 min |
+
+A first two-core run of commit 6b98f9c, with both sign-offs on both cores, failed after 32.4 min, because `ota_thd` at typical exceeded its 1.5-minute time-out. Sharing the cores removed that.
 
 ## 11 Design review
 

@@ -95,22 +95,36 @@ $(PASSIVE_SPICE) $(SECTION_SPICE) $(CAP_MAPS) &: blocks/arcpf/netlists.tcl gener
 # ------------------------------------------------------------
 #  Device units
 # ------------------------------------------------------------
-# The res_xhigh_po unit length that gives 5 kohm at typical and 27 C, and
-# the cap_mim_m3_1 value against w and l, both solved from the kit's
-# models. dowel::res_unit holds the unit's width and length in um, its
-# model value and the target in ohm. dowel::mim_unit holds fF per um2,
-# fF per um of w + l and a constant in fF.
-UNIT_FIGURES := unit_width unit_target_ohm unit_error_ohm unit_length unit_ohms \
-                mim_area_ff mim_edge_ff mim_offset_ff mim_fit_error
+# The res_xhigh_po unit length that gives 5 kohm at typical and 27 C, the
+# res_xhigh_po value against length at every kit width, and the
+# cap_mim_m3_1 value against w and l, all solved from the kit's models.
+# dowel::res_unit holds the unit's width and length in um, its model
+# value and the target in ohm. dowel::res_fit holds, for each width, ohm
+# per um of drawn length and the two heads' ohm. dowel::mim_unit holds fF
+# per um2, fF per um of w + l and a constant in fF.
+#
+# The model is linear in length apart from the body's voltage
+# coefficient, which at the 10 mV drive bends R(l) by under 8 ppm at the
+# 1 um check, and the printed figures are rounded to 6 digits. The misses
+# came to 9.1 ppm at most (5.73 um), so RES_FIT_ERROR leaves a margin of
+# 10 and is still 10 times finer than the 0.1 % the tests hold ohms to.
+RES_FIT_WIDTHS := 0.35 0.69 1.41 2.85 5.73
+RES_FIT_ERROR  := 1e-4
+RES_FIT_KEYS   := $(subst .,p,$(RES_FIT_WIDTHS))
+UNIT_FIGURES   := unit_width unit_target_ohm unit_error_ohm unit_length unit_ohms \
+                  mim_area_ff mim_edge_ff mim_offset_ff mim_fit_error \
+                  fit_short_length fit_long_length fit_check_length \
+                  $(foreach key,$(RES_FIT_KEYS),fit_$(key)_per_um fit_$(key)_end fit_$(key)_check_ohms)
 
-build/units.tcl: benches/res_unit.sp benches/cap_unit.sp
+build/units.tcl: benches/res_unit.sp benches/res_fit.sp benches/cap_unit.sp
 	@mkdir -p build/units
 	@rm -f $@ build/units/units.out
 	echo ".lib $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice tt" > build/units/kit.spice
-	cd build/units && for deck in res_unit cap_unit; do \
+	cd build/units && for deck in res_unit res_fit cap_unit; do \
 	    ngspice -b ../../benches/$$deck.sp >> units.out 2>&1 || { tail -20 units.out; exit 1; }; \
 	done
-	@awk -F ' = ' -v names="$(UNIT_FIGURES)" '/^(unit|mim)_[a-z_]+ = / { value[$$1] = $$2 } \
+	@awk -F ' = ' -v names="$(UNIT_FIGURES)" -v widths="$(RES_FIT_WIDTHS)" -v bound="$(RES_FIT_ERROR)" \
+	    '/^(unit|mim|fit)_[a-z0-9_]+ = / { value[$$1] = $$2 } \
 	    END { \
 	        count = split(names, name, " "); \
 	        for (i = 1; i <= count; i++) \
@@ -122,12 +136,25 @@ build/units.tcl: benches/res_unit.sp benches/cap_unit.sp
 	        fit = value["mim_fit_error"] + 0; \
 	        if (fit > 1e-4 || fit < -1e-4) { \
 	            print "build/units.tcl: the MiM fit is off by " fit " at a fourth size" > "/dev/stderr"; exit 1 } \
-	        print "# written by: make build/units.tcl (ngspice -b benches/res_unit.sp and benches/cap_unit.sp, tt, 27 C)"; \
+	        check = value["fit_check_length"] + 0; \
+	        table = ""; \
+	        count = split(widths, width, " "); \
+	        for (i = 1; i <= count; i++) { \
+	            key = "fit_" width[i]; sub(/\./, "p", key); \
+	            per_um = value[key "_per_um"] + 0; ohms = value[key "_check_ohms"] + 0; \
+	            if (per_um <= 0 || ohms <= 0) { \
+	                print "build/units.tcl: the res_xhigh_po fit at width " width[i] " has no positive ohms" > "/dev/stderr"; exit 1 } \
+	            miss = (per_um * check + value[key "_end"]) / ohms - 1; \
+	            if (miss > bound || miss < -bound) { \
+	                print "build/units.tcl: the res_xhigh_po fit at width " width[i] " is off by " miss " at " check " um" > "/dev/stderr"; exit 1 } \
+	            table = table (i > 1 ? " " : "") width[i] " {per_um " value[key "_per_um"] " end " value[key "_end"] "}" } \
+	        print "# written by: make build/units.tcl (ngspice -b benches/res_unit.sp, res_fit.sp and cap_unit.sp, tt, 27 C)"; \
 	        print "namespace eval dowel {}"; \
 	        printf "set dowel::res_unit {width %s length %s ohms %s target %s}\n", \
 	            value["unit_width"], value["unit_length"], value["unit_ohms"], value["unit_target_ohm"]; \
 	        printf "set dowel::mim_unit {area %s edge %s offset %s}\n", \
-	            value["mim_area_ff"], value["mim_edge_ff"], value["mim_offset_ff"] \
+	            value["mim_area_ff"], value["mim_edge_ff"], value["mim_offset_ff"]; \
+	        printf "set dowel::res_fit {%s}\n", table \
 	    }' build/units/units.out > $@.part && mv $@.part $@ || { rm -f $@.part; tail -20 build/units/units.out; exit 1; }
 	@cat $@
 

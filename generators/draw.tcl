@@ -36,6 +36,14 @@ proc dowel::refuse_existing {caller names} {
     }
 }
 
+# Deletes a helper cell. Pending DRC areas are checked first, because
+# Magic 8.3.629 crashes in a later drc catchup, or reports false via3.1
+# errors, once a cell with pending areas has been deleted.
+proc dowel::delete_cell {name} {
+    drc catchup
+    cellname delete $name
+}
+
 # Runs body inside a fresh cell and goes back to the previous edit cell.
 # A failure deletes the half-drawn cell, so nothing is left behind.
 proc dowel::in_new_cell {name body} {
@@ -49,7 +57,7 @@ proc dowel::in_new_cell {name body} {
     if {[catch {uplevel 1 $body} message options]} {
         load $previous
         if {[cell_exists $name]} {
-            cellname delete $name
+            delete_cell $name
         }
         return -options $options $message
     }

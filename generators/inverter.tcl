@@ -7,7 +7,11 @@
 # ------------------------------------------------------------
 proc dowel::inverter_check {argv} {
     set caller dowel::inverter
-    set options [options $caller $argv {cell wn wp l fingers multiplier nrow prow kit}]
+    old_options $caller $argv {
+        multiplier "was dropped because it drew the same row as -fingers,\
+            allowed -fingers with the whole finger count"
+    }
+    set options [options $caller $argv {cell wn wp l fingers nrow prow kit}]
     set kit [check_kit $caller $options]
     set cell [check_cell $caller $options]
 
@@ -23,14 +27,13 @@ proc dowel::inverter_check {argv} {
         [expr {min([dict get $nfet l_max], [dict get $pfet l_max])}] $step]
 
     set count_max [rule count_max $kit]
-    set fingers [check_count $caller fingers $options 1 $count_max]
-    set multiplier [check_count $caller multiplier $options 1 $count_max]
+    set fingers [check_count $caller fingers $options 1 $count_max 1]
 
     set nrow [check_length $caller nrow $options $wn [dict get $nfet w_max] $step $wn]
     set prow [check_length $caller prow $options $wp [dict get $pfet w_max] $step $wp]
 
     return [dict create cell $cell kit $kit wn $wn wp $wp l $l \
-        fingers $fingers multiplier $multiplier nrow $nrow prow $prow]
+        fingers $fingers nrow $nrow prow $prow]
 }
 
 # ------------------------------------------------------------
@@ -41,7 +44,7 @@ proc dowel::inverter_check {argv} {
 # one finger drawn by the kit generator.
 proc dowel::inverter_plan {params} {
     dict with params {}
-    set count [expr {$fingers * $multiplier}]
+    set count $fingers
 
     set contact   [rule contact_size $kit]
     set surround  [rule diff_surround $kit]
@@ -190,7 +193,7 @@ proc dowel::inverter {args} {
         draw_inverter $cell $unit $params $plan
     } on error {message options} {
         if {[cell_exists $unit]} {
-            cellname delete $unit
+            delete_cell $unit
         }
         return -options $options $message
     }
@@ -214,7 +217,7 @@ proc dowel::draw_inverter {cell unit params plan} {
                 place $unit [lindex $item 2] [lindex $item 3]
             }
             flatten_children
-            cellname delete $unit
+            delete_cell $unit
         }
 
         paint_shapes [dict get $plan shapes]

@@ -31,7 +31,11 @@ proc dowel::mim_rule {name {kit sky130}} {
 proc dowel::mim_array_check {argv} {
     variable sides
     set caller dowel::mim_array
-    set options [options $caller $argv {cell map nets unit_w unit_l dummies bottom ports kit}]
+    old_options $caller $argv {
+        dummies "is now -dummy, the net of the dummy units as in dowel::centroid_map,\
+            allowed -dummy with a net name"
+    }
+    set options [options $caller $argv {cell map nets unit_w unit_l dummy bottom ports kit}]
     set kit [check_kit $caller $options]
     set cell [check_cell $caller $options]
     kit_rules $kit
@@ -39,10 +43,10 @@ proc dowel::mim_array_check {argv} {
     set name_rule {^[A-Za-z][A-Za-z0-9_]*$}
 
     # dummy net
-    set allowed "dummies a net name of letters, digits and _ that starts with a letter"
-    set dummies [given $caller dummies $options {} $allowed]
-    if {![regexp $name_rule $dummies]} {
-        error "$caller: -dummies $dummies is not a valid name, allowed $allowed"
+    set allowed "dummy a net name of letters, digits and _ that starts with a letter"
+    set dummy [given $caller dummy $options {} $allowed]
+    if {![regexp $name_rule $dummy]} {
+        error "$caller: -dummy $dummy is not a valid name, allowed $allowed"
     }
 
     # capacitors and their nets
@@ -64,8 +68,8 @@ proc dowel::mim_array_check {argv} {
         if {[dict exists $nets $name]} {
             error "$caller: -nets holds capacitor $name twice, allowed $allowed"
         }
-        if {$dummies in [list $name $top $bottom_net]} {
-            error "$caller: -nets uses the dummy net $dummies, allowed $allowed"
+        if {$dummy in [list $name $top $bottom_net]} {
+            error "$caller: -nets uses the dummy net $dummy, allowed $allowed"
         }
         dict set nets $name [list $top $bottom_net]
         if {$top ni $tops} {lappend tops $top}
@@ -77,7 +81,7 @@ proc dowel::mim_array_check {argv} {
         }
     }
 
-    set map [mim_array_map $caller $options $nets $dummies $bottom]
+    set map [mim_array_map $caller $options $nets $dummy $bottom]
 
     # unit sizes
     set defaults [::sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -87,7 +91,7 @@ proc dowel::mim_array_check {argv} {
         [dict get $defaults lmin] [dict get $defaults lmax]]
 
     # port order
-    set all [list {*}$tops {*}$bottoms $dummies]
+    set all [list {*}$tops {*}$bottoms $dummy]
     set ports $all
     if {[dict exists $options ports]} {
         set allowed "ports every net once: [join $all {, }]"
@@ -97,7 +101,7 @@ proc dowel::mim_array_check {argv} {
         }
     }
 
-    return [dict create cell $cell kit $kit bottom $bottom dummies $dummies \
+    return [dict create cell $cell kit $kit bottom $bottom dummy $dummy \
         nets $nets map $map unit_w $unit_w unit_l $unit_l ports $ports]
 }
 
@@ -155,7 +159,7 @@ proc dowel::mim_array_sizes {caller name options capacitors min max} {
 # Each line of cells that runs towards the bottom side holds units of
 # one bottom net, or dummies only, because its bottom plates are one
 # metal3 plate.
-proc dowel::mim_array_map {caller options nets dummies bottom} {
+proc dowel::mim_array_map {caller options nets dummy bottom} {
     variable map_side_max
     set allowed "map {{name ...} ...}, row 0 at the south, up to $map_side_max rows\
         and columns of equal length, every name a capacitor of -nets or the dummy net,\
@@ -176,7 +180,7 @@ proc dowel::mim_array_map {caller options nets dummies bottom} {
 
     set counts [map_counts $map]
     dict for {name count} $counts {
-        if {$name ne $dummies && ![dict exists $nets $name]} {
+        if {$name ne $dummy && ![dict exists $nets $name]} {
             error "$caller: -map holds $name, not a capacitor of -nets, allowed $allowed"
         }
     }
@@ -211,7 +215,7 @@ proc dowel::mim_array_map {caller options nets dummies bottom} {
     foreach line $lines {
         set found {}
         foreach name [lsort -unique $line] {
-            lappend found [expr {$name eq $dummies ? $dummies : [lindex [dict get $nets $name] 1]}]
+            lappend found [expr {$name eq $dummy ? $dummy : [lindex [dict get $nets $name] 1]}]
         }
         set found [lsort -unique $found]
         if {[llength $found] > 1} {
@@ -372,7 +376,7 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
     foreach line $frame_map {
         set tops {}
         foreach name $line {
-            if {$name ne $dummies && [lindex [dict get $nets $name] 0] ni $tops} {
+            if {$name ne $dummy && [lindex [dict get $nets $name] 0] ni $tops} {
                 lappend tops [lindex [dict get $nets $name] 0]
             }
         }
@@ -417,7 +421,7 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
         set cy [expr {($r + 0.5) * $pitch_y}]
         set band_y0 [expr {$r * $pitch_y + $gap / 2.0}]
         set band_y1 [expr {($r + 1) * $pitch_y - $gap / 2.0}]
-        set filler [expr {[lindex $line 0] eq $dummies}]
+        set filler [expr {[lindex $line 0] eq $dummy}]
 
         # units centred in their cells
         set c 0
@@ -610,7 +614,7 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
                            [expr {$xc + $via3 / 2.0}] [expr {$y + $via3 / 2.0}]]
         }
     }
-    dict set pins $dummies [list m4 $dummy_pin]
+    dict set pins $dummy [list m4 $dummy_pin]
 
     set box [snap_rect [list [expr {min($left, $ox0)}] $oy0 $right $oy1]]
     return [dict create shapes [snap_shapes $shapes] places $places pins $pins \
@@ -624,7 +628,7 @@ proc dowel::mim_array {args} {
     set params [mim_array_check $args]
     set cell [dict get $params cell]
     set bottom [dict get $params bottom]
-    set dummies [dict get $params dummies]
+    set dummy [dict get $params dummy]
     lassign [mim_array_frame $params] frame_map sizes
 
     # one kit unit a size, the dummy taking the largest of each side
@@ -635,7 +639,7 @@ proc dowel::mim_array {args} {
         set w_max [expr {max($w_max, $w)}]
         set l_max [expr {max($l_max, $l)}]
     }
-    dict set sizes $dummies [list $w_max $l_max]
+    dict set sizes $dummy [list $w_max $l_max]
     set kinds {}
     dict for {name size} $sizes {
         if {![dict exists $kinds $size]} {
@@ -684,13 +688,13 @@ proc dowel::mim_array {args} {
         }
         foreach helper $helpers {
             if {[cell_exists $helper]} {
-                cellname delete $helper
+                delete_cell $helper
             }
         }
     } on error {message options} {
         foreach name [list {*}$helpers $cell] {
             if {[cell_exists $name]} {
-                cellname delete $name
+                delete_cell $name
             }
         }
         return -options $options $message

@@ -55,12 +55,12 @@ proc dowel::mim_cap {args} {
         in_new_cell $cell {
             place $unit [expr {-$x0}] [expr {-$y0}]
             flatten_children
-            cellname delete $unit
+            delete_cell $unit
         }
     } on error {message options} {
         foreach name [list $unit $cell] {
             if {[cell_exists $name]} {
-                cellname delete $name
+                delete_cell $name
             }
         }
         return -options $options $message

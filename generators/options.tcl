@@ -24,6 +24,17 @@ proc dowel::options {caller argv names} {
     return $result
 }
 
+# Refuses options that were renamed or dropped. replaced maps each old
+# name to the rest of its message.
+proc dowel::old_options {caller argv replaced} {
+    foreach {key value} $argv {
+        set name [string range $key 1 end]
+        if {[string index $key 0] eq "-" && [dict exists $replaced $name]} {
+            error "$caller: -$name [dict get $replaced $name]"
+        }
+    }
+}
+
 proc dowel::is_decimal {text} {
     return [regexp {^[+-]?([0-9]+(\.[0-9]*)?|\.[0-9]+)([eE][+-]?[0-9]+)?$} $text]
 }
@@ -85,8 +96,12 @@ proc dowel::check_choice {caller name options choices args} {
     return $text
 }
 
+# The kit must also be loaded, so a script run outside Magic stops here
+# with the procedure's name.
 proc dowel::check_kit {caller options} {
-    return [check_choice $caller kit $options $dowel::kits sky130]
+    set kit [check_choice $caller kit $options $dowel::kits sky130]
+    kit_rules $kit $caller
+    return $kit
 }
 
 proc dowel::check_cell {caller options} {

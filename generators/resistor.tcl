@@ -44,17 +44,63 @@ proc dowel::resistor_shape {width length scratch} {
         set top [paint_bbox m1 [list $x0 0 $x1 $y1]]
         set bottom [paint_bbox m1 [list $x0 $y0 $x1 0]]
     }
-    cellname delete $scratch
+    delete_cell $scratch
 
     in_new_cell $scratch {
         ::sky130::${device}_draw [resistor_kit_params $width $length 2 2]
         lassign [paint_bbox xpc] a0 b0 a1 b1
     }
-    cellname delete $scratch
+    delete_cell $scratch
 
     return [dict create outline $outline top $top bottom $bottom \
         pitch_x [snap [expr {($a1 - $a0) - ($x1 - $x0)}]] \
         pitch_y [snap [expr {($b1 - $b0) - ($y1 - $y0)}]]]
+}
+
+# ------------------------------------------------------------
+#  Nominal value
+# ------------------------------------------------------------
+# Model value of one unit at tt and 27 C, from the length fit that
+# build/units.tcl holds for each width. A missing or garbled entry fails,
+# because a zero would read as a value.
+proc dowel::resistor_unit_ohms {caller width length} {
+    set advice "source build/units.tcl (made by make build/units.tcl)"
+    if {![info exists ::dowel::res_fit]} {
+        error "$caller: no dowel::res_fit for the resistance, $advice"
+    }
+    set table $::dowel::res_fit
+    if {[catch {dict size $table}]} {
+        error "$caller: dowel::res_fit {$table} is not a dict of width to {per_um end}, $advice"
+    }
+
+    set found 0
+    dict for {key value} $table {
+        if {[is_decimal $key] && abs([decimal $key] - $width) < 1e-9} {
+            set entry $value
+            set found 1
+        }
+    }
+    if {!$found} {
+        error "$caller: dowel::res_fit has no entry for width $width, $advice"
+    }
+    set figures {}
+    foreach name {per_um end} {
+        if {[catch {dict exists $entry $name} present] || !$present
+                || ![is_decimal [dict get $entry $name]]} {
+            error "$caller: dowel::res_fit entry {$entry} for width $width has no number $name, $advice"
+        }
+        dict set figures $name [decimal [dict get $entry $name]]
+    }
+    if {[dict get $figures per_um] <= 0} {
+        error "$caller: dowel::res_fit entry {$entry} for width $width has per_um not above 0, $advice"
+    }
+
+    set ohms [expr {[dict get $figures per_um] * $length + [dict get $figures end]}]
+    if {$ohms <= 0} {
+        error "$caller: dowel::res_fit entry {$entry} for width $width gives\
+            [format %.6g $ohms] ohm at $length um, $advice"
+    }
+    return $ohms
 }
 
 # ------------------------------------------------------------
@@ -94,8 +140,9 @@ proc dowel::resistor_string_check {argv} {
     set count_max [rule count_max $kit]
     set units [check_count $caller units $options 1 $count_max]
     set dummies [check_count $caller dummies $options 1 $count_max 1]
+    set ohms [expr {$units * [resistor_unit_ohms $caller $width $unit_length]}]
     return [dict create cell $cell kit $kit width $width unit_length $unit_length \
-        units $units dummies $dummies]
+        units $units dummies $dummies ohms $ohms]
 }
 
 # Each string is {name units from to}. Names and nets follow the rule for
@@ -198,8 +245,14 @@ proc dowel::resistor_array_check {argv} {
     }
     set dummies [check_count $caller dummies $options 1 $count_max 1]
     set ports [check_ports $caller $options $strings]
+    set unit_ohms [resistor_unit_ohms $caller $width $unit_length]
+    set ohms {}
+    foreach record $strings {
+        lassign $record name units
+        dict set ohms $name [expr {$units * $unit_ohms}]
+    }
     return [dict create cell $cell kit $kit width $width unit_length $unit_length \
-        strings $strings rows $rows dummies $dummies ports $ports]
+        strings $strings rows $rows dummies $dummies ports $ports ohms $ohms]
 }
 
 # ------------------------------------------------------------
@@ -520,7 +573,7 @@ proc dowel::draw_resistor_cell {cell unit params plan} {
             place $unit $x $y
         }
         flatten_children
-        cellname delete $unit
+        delete_cell $unit
 
         paint_shapes [dict get $plan shapes]
         set index 0
@@ -542,12 +595,13 @@ proc dowel::resistor_cell {caller params planner} {
     } on error {message options} {
         foreach name [list $unit $cell] {
             if {[cell_exists $name]} {
-                cellname delete $name
+                delete_cell $name
             }
         }
         return -options $options $message
     }
-    return [dict remove $plan shapes labels positions]
+    return [dict merge [dict remove $plan shapes labels positions] \
+        [dict create ohms [dict get $params ohms]]]
 }
 
 proc dowel::resistor_string {args} {

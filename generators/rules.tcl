@@ -20,6 +20,7 @@ namespace eval dowel {
         licon_diff_space       0.19
         licon_poly_enclosure   0.05
         licon_spacing          0.17
+        li_spacing             0.17
         tap_licon_end          0.12
         mcon_spacing           0.19
         mcon_m1_side           0.03
@@ -27,6 +28,8 @@ namespace eval dowel {
         nwell_width            0.84
         nwell_spacing          1.27
         nwell_ndiff_space      0.34
+        diff_tap_spacing       0.27
+        ptap_nwell_space       0.13
         m1_width               0.14
         m2_width               0.14
         m3_width               0.30
@@ -34,6 +37,7 @@ namespace eval dowel {
         m2_spacing             0.14
         m3_spacing             0.30
         m4_spacing             0.30
+        m1_wide_spacing        0.28
         m3_wide_spacing        0.40
         m4_wide_spacing        0.40
         capm_spacing           0.84
@@ -61,12 +65,14 @@ proc dowel::kit_known {kit} {
     return [expr {$kit in $kits}]
 }
 
-proc dowel::kit_rules {kit} {
+# caller, when given, starts the message with the public procedure's name
+proc dowel::kit_rules {kit {caller {}}} {
+    set who [expr {$caller eq {} ? {} : "$caller: "}]
     if {![kit_known $kit]} {
-        error "kit $kit is not supported, allowed: [join $dowel::kits {, }]"
+        error "${who}kit $kit is not supported, allowed: [join $dowel::kits {, }]"
     }
     if {![info exists ::sky130::ruleset]} {
-        error "kit $kit is not loaded, run inside Magic with the sky130A magicrc"
+        error "${who}kit $kit is not loaded, run inside Magic with the sky130A magicrc"
     }
     return $::sky130::ruleset
 }

@@ -26,16 +26,63 @@ proc dowel::tap_ring_min_hole {kind {kit sky130}} {
     return [snap_up $hole]
 }
 
+# Least gap from the box edge to the ring's inner edge. Around devices the
+# box may hold diffusion, tap, poly, li, metal1 and n-well up to its edge,
+# and around substrate the same without n-well. Around nwell the box is the
+# outline of one n-well, so its diffusion and tap sit the well enclosure
+# inside while its li and metal1 may still reach the edge. The ring's tap
+# and metal1 reach its inner edge, its li sits in by half the width the
+# contact leaves, and an n ring's well reaches sub_surround into the gap.
+# Magic checks met1.3b across the gap, so metal1 of the box wider than 3 um
+# sets the metal1 term.
+proc dowel::tap_ring_min_gap {kind around width {kit sky130}} {
+    set well_over [rule sub_surround $kit]
+    set li_in     [snap_down [expr {($width - [rule contact_size $kit]) / 2.0}]]
+    set diff_in   [expr {$around eq "nwell" ? $well_over : 0}]
+
+    set gaps [list \
+        [expr {[rule diff_tap_spacing $kit] - $diff_in}] \
+        [rule mmetal_spacing $kit] \
+        [rule m1_wide_spacing $kit] \
+        [expr {[rule li_spacing $kit] - $li_in}]]
+    if {$kind eq "p" && $around ne "substrate"} {
+        lappend gaps [rule ptap_nwell_space $kit]
+    }
+    if {$kind eq "n" && $around ne "nwell"} {
+        lappend gaps [expr {[rule nwell_ndiff_space $kit] + $well_over}]
+    }
+    if {$kind eq "n" && $around eq "devices"} {
+        lappend gaps [expr {[rule nwell_spacing $kit] + $well_over}]
+    }
+    return [snap_up [tcl::mathfunc::max {*}$gaps]]
+}
+
 proc dowel::tap_ring_check {argv} {
     set caller dowel::tap_ring
-    set options [options $caller $argv {cell box kind width gap kit}]
+    set options [options $caller $argv {cell box kind width gap around label kit}]
     set kit [check_kit $caller $options]
     set cell [check_cell $caller $options]
     set kind [check_choice $caller kind $options {p n}]
+    set around [check_choice $caller around $options {devices substrate nwell} devices]
     set limit [rule box_max $kit]
-    set width [check_length $caller width $options \
-        [tap_ring_min_width $kind $kit] $limit $dowel::grid]
-    set gap [check_length $caller gap $options 0 $limit $dowel::grid]
+
+    set least [tap_ring_min_width $kind $kit]
+    set width [check_length $caller width $options $least $limit $dowel::grid $least]
+    set least [tap_ring_min_gap $kind $around $width $kit]
+    set gap [check_length $caller gap $options $least $limit $dowel::grid $least]
+
+    # The label names the ring's net in extraction but does not tie it.
+    # LVS passes a ring left on vss through the substrate alone, so the
+    # ring must still be wired to its net in metal.
+    set label {}
+    if {[dict exists $options label]} {
+        set label [dict get $options label]
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $label]} {
+            error "$caller: -label $label is not a valid name,\
+                allowed label a net name of letters, digits and _ that starts with a letter"
+        }
+    }
+
     set box [check_box $caller box $options]
     lassign $box x0 y0 x1 y1
     set hole [tap_ring_min_hole $kind $kit]
@@ -43,7 +90,8 @@ proc dowel::tap_ring_check {argv} {
         error "$caller: -box {$box} with -gap $gap leaves an opening under $hole um,\
             allowed box width and height plus twice the gap of at least $hole um"
     }
-    return [dict create cell $cell kit $kit kind $kind width $width gap $gap box $box]
+    return [dict create cell $cell kit $kit kind $kind width $width gap $gap \
+        around $around label $label box $box]
 }
 
 # ------------------------------------------------------------
@@ -51,7 +99,9 @@ proc dowel::tap_ring_check {argv} {
 # ------------------------------------------------------------
 # Four sides of tap with a contact row along each centre line. Side rows
 # stop short of the top and bottom rows, so no contact shape turns a corner.
+# Direct callers may leave out around, which then means devices.
 proc dowel::tap_ring_plan {params} {
+    set around devices
     dict with params {}
     set contact  [rule contact_size $kit]
     set li_end   [rule metal_surround $kit]
@@ -105,13 +155,19 @@ proc dowel::tap_ring_plan {params} {
         lappend rows [list $x $y0 [expr {$x + $contact}] $y1]
     }
 
+    # Around an n-well box the ring's well crosses the gap and joins it
+    set well_in $well
+    if {$around eq "nwell"} {
+        set well_in [expr {max($well, $gap)}]
+    }
+
     set shapes {}
     if {$kind eq "n"} {
         lappend shapes \
-            [list nwell [expr {$ox0 - $well}] [expr {$oy0 - $well}] [expr {$ox1 + $well}] [expr {$iy0 + $well}]] \
-            [list nwell [expr {$ox0 - $well}] [expr {$iy1 - $well}] [expr {$ox1 + $well}] [expr {$oy1 + $well}]] \
-            [list nwell [expr {$ox0 - $well}] [expr {$iy0 + $well}] [expr {$ix0 + $well}] [expr {$iy1 - $well}]] \
-            [list nwell [expr {$ix1 - $well}] [expr {$iy0 + $well}] [expr {$ox1 + $well}] [expr {$iy1 - $well}]]
+            [list nwell [expr {$ox0 - $well}] [expr {$oy0 - $well}] [expr {$ox1 + $well}] [expr {$iy0 + $well_in}]] \
+            [list nwell [expr {$ox0 - $well}] [expr {$iy1 - $well_in}] [expr {$ox1 + $well}] [expr {$oy1 + $well}]] \
+            [list nwell [expr {$ox0 - $well}] [expr {$iy0 + $well_in}] [expr {$ix0 + $well_in}] [expr {$iy1 - $well_in}]] \
+            [list nwell [expr {$ix1 - $well_in}] [expr {$iy0 + $well_in}] [expr {$ox1 + $well}] [expr {$iy1 - $well_in}]]
     }
     foreach rect $sides {lappend shapes [list $diff {*}$rect]}
     foreach rect $rows  {lappend shapes [list $cont {*}$rect]}
@@ -134,9 +190,21 @@ proc dowel::tap_ring {args} {
     set params [tap_ring_check $args]
     set plan [tap_ring_plan $params]
     set cell [dict get $params cell]
+    set label [dict get $params label]
+    set pins {}
+    if {$label ne {}} {
+        set south [lsearch -inline -index 0 [dict get $plan shapes] m1]
+        dict set pins $label [lrange $south 1 4]
+    }
     refuse_existing dowel::tap_ring [list $cell]
     in_new_cell $cell {
         paint_shapes [dict get $plan shapes]
+
+        # net label on the south side
+        dict for {name rect} $pins {
+            put_label $name m1 $rect 1
+        }
     }
-    return [dict remove $plan shapes]
+    return [dict merge [dict remove $plan shapes] \
+        [dict create width [dict get $params width] gap [dict get $params gap] pins $pins]]
 }

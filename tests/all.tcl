@@ -74,6 +74,41 @@ proc cell_ports {cell} {
     return $ports
 }
 
+# Writes dir/drc.tcl, a Magic script that reads each {path cell} pair of
+# its command line from GDS and prints the cell's metal1 box, full DRC
+# count and reasons. DRC runs in a second Magic on written GDS, because
+# DRC in the drawing process is not trustworthy after a MiM array.
+proc gds_drc_script {dir} {
+    set script [file join $dir drc.tcl]
+    set channel [open $script w]
+    puts $channel {# drc.tcl   full DRC counts of cells read from GDS files
+foreach {path cell} [lrange $argv [expr {[lsearch -glob $argv *drc.tcl] + 1}] end] {
+    gds read $path
+    if {[cellname list exists $cell] eq "0"} {
+        puts "drc: no cell $cell in $path"
+        continue
+    }
+    load $cell
+    box values -10000um -10000um 10000um 10000um
+    select area metal1
+    set metal1 {}
+    foreach value [select bbox] {
+        lappend metal1 [magic::i2u $value]
+    }
+    select clear
+    drc style drc(full)
+    drc check
+    drc catchup
+    puts "drc: cell $cell metal1 $metal1 count [drc listall count total]"
+    foreach {why boxes} [drc listall why] {
+        puts "drc: why $cell [llength $boxes] x $why"
+    }
+}
+exit 0}
+    close $channel
+    return $script
+}
+
 # ------------------------------------------------------------
 #  Run
 # ------------------------------------------------------------

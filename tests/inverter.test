@@ -5,7 +5,7 @@ package require tcltest
 namespace import ::tcltest::*
 package require dowel
 
-set base {cell t_inv wn 0.84 wp 1.68 l 0.35 fingers 2 multiplier 1}
+set base {cell t_inv wn 0.84 wp 1.68 l 0.35 fingers 2}
 
 proc inverter_options {changes {drop {}}} {
     set options [dict merge $::base $changes]
@@ -34,14 +34,12 @@ set range(wn)         {wn from 0.42 to 100.0 um on a 0.01 um grid}
 set range(wp)         {wp from 0.42 to 100.0 um on a 0.01 um grid}
 set range(l)          {l from 0.15 to 100.0 um on a 0.01 um grid}
 set range(fingers)    {fingers an integer from 1 to 64}
-set range(multiplier) {multiplier an integer from 1 to 64}
 
 foreach {name low pass_low high pass_high} {
     wn          0.415   0.42   100.01   100.0
     wp          0.415   0.42   100.01   100.0
     l           0.145   0.15   100.01   100.0
     fingers     0       1      65       64
-    multiplier  0       1      65       64
 } {
     test inverter-$name-low "$name $low fails and leaves no cell" \
         [list inverter_refused [list $name $low]] \
@@ -67,7 +65,7 @@ foreach {name off on} {
         [list checked $name [list $name $on]] $on
 }
 
-foreach name {fingers multiplier} {
+foreach name {fingers} {
     test inverter-$name-fraction "$name 1.5 is no integer" \
         [list inverter_refused [list $name 1.5]] \
         "dowel::inverter: -$name 1.5 is not an integer, allowed $range($name)|no new cell"
@@ -86,11 +84,27 @@ test inverter-prow-pass {prow above wp passes} {checked prow {prow 2.5}} 2.5
 # ------------------------------------------------------------
 #  Missing, garbled and unknown
 # ------------------------------------------------------------
-foreach name {wn wp l fingers multiplier} {
+foreach name {wn wp l} {
     test inverter-$name-missing "missing -$name" \
         [list inverter_refused {} $name] \
         "dowel::inverter: missing -$name, allowed $range($name)|no new cell"
 }
+test inverter-fingers-default {fingers defaults to 1} \
+    {dict get [dowel::inverter_check [inverter_options {} fingers]] fingers} 1
+test inverter-fingers-missing {a missing -fingers draws one finger} \
+    {dict get [dowel::inverter_plan [dowel::inverter_check [inverter_options {} fingers]]] gates} 0.645
+
+# The dropped option names the one to use
+test inverter-multiplier-refused {-multiplier is refused with -fingers named} \
+    {inverter_refused {multiplier 2}} \
+    {dowel::inverter: -multiplier was dropped because it drew the same row as -fingers, allowed -fingers with the whole finger count|no new cell}
+test inverter-multiplier-one-refused {-multiplier 1 is refused too} \
+    {inverter_refused {multiplier 1}} \
+    {dowel::inverter: -multiplier was dropped because it drew the same row as -fingers, allowed -fingers with the whole finger count|no new cell}
+test inverter-multiplier-garbled {a garbled -multiplier gets the same message} \
+    {inverter_refused {multiplier x}} \
+    {dowel::inverter: -multiplier was dropped because it drew the same row as -fingers, allowed -fingers with the whole finger count|no new cell}
+
 test inverter-cell-missing {missing -cell} \
     {inverter_refused {} cell} \
     {dowel::inverter: missing -cell, allowed cell a name of letters, digits and _ that starts with a letter|no new cell}
@@ -100,9 +114,8 @@ foreach {name text} {
     wp          {}
     l           0.35u
     fingers     two
-    multiplier  0x2
 } {
-    if {$name in {fingers multiplier}} {
+    if {$name eq "fingers"} {
         set reason "is not an integer"
     } else {
         set reason "is not a number"
@@ -121,11 +134,11 @@ test inverter-cell-garbled {cell name with a dash} \
 
 test inverter-unknown {unknown option} \
     {inverter_refused {width 1}} \
-    {dowel::inverter: unknown option -width, allowed: -cell -wn -wp -l -fingers -multiplier -nrow -prow -kit|no new cell}
+    {dowel::inverter: unknown option -width, allowed: -cell -wn -wp -l -fingers -nrow -prow -kit|no new cell}
 
 test inverter-no-value {option without a value} \
     {refused {dowel::inverter -cell t_inv -wn}} \
-    {dowel::inverter: option -wn has no value, allowed: -cell -wn -wp -l -fingers -multiplier -nrow -prow -kit|no new cell}
+    {dowel::inverter: option -wn has no value, allowed: -cell -wn -wp -l -fingers -nrow -prow -kit|no new cell}
 
 test inverter-kit {kit nokit} \
     {inverter_refused {kit nokit}} \
@@ -157,9 +170,9 @@ test inverter-plan-3 {pins} {
     dict get $plan pins
 } {in {0.145 1.695 0.505 1.985} out {0.85 1.645 1.21 2.035} vdd {0.0 4.04 1.93 4.52} vss {0.0 0.0 1.93 0.48}}
 
-test inverter-plan-4 {fingers times multiplier fingers of each device} {
+test inverter-plan-4 {six fingers of each device} {
     set plan [dowel::inverter_plan [dowel::inverter_check \
-        [inverter_options {l 0.15 fingers 3 multiplier 2}]]]
+        [inverter_options {l 0.15 fingers 6}]]]
     dict with plan {}
     list $pitch $width [llength $gates] [llength [lsearch -all -index 0 $devices nfet_01v8]] \
         [llength [lsearch -all -index 0 $devices pfet_01v8]]
@@ -167,7 +180,7 @@ test inverter-plan-4 {fingers times multiplier fingers of each device} {
 
 test inverter-plan-5 {drains sit on odd contacts under one plate} {
     set plan [dowel::inverter_plan [dowel::inverter_check \
-        [inverter_options {l 0.15 fingers 3 multiplier 2}]]]
+        [inverter_options {l 0.15 fingers 6}]]]
     set out [dict get $plan pins out]
     list [lindex $out 0] [lindex $out 2]
 } {0.65 2.64}
@@ -180,7 +193,7 @@ test inverter-plan-6 {rows grow with nrow and prow} {
 
 test inverter-plan-7 {every shape is on the grid} {
     set plan [dowel::inverter_plan [dowel::inverter_check \
-        [inverter_options {wn 0.43 wp 0.97 l 0.17 fingers 3 multiplier 1}]]]
+        [inverter_options {wn 0.43 wp 0.97 l 0.17 fingers 3}]]]
     set off {}
     foreach shape [dict get $plan shapes] {
         foreach value [lrange $shape 1 4] {
@@ -200,7 +213,7 @@ test inverter-plan-8 {n-well over the p row up to the top} {
 #  Drawing
 # ------------------------------------------------------------
 test inverter-draw-1 {a minimal inverter is drawn with its size and ports} -body {
-    set result [dowel::inverter -cell t_inv_min -wn 0.42 -wp 0.42 -l 0.15 -fingers 1 -multiplier 1]
+    set result [dowel::inverter -cell t_inv_min -wn 0.42 -wp 0.42 -l 0.15]
     lassign [cell_size t_inv_min] width height
     list [dowel::cell_exists t_inv_min] \
          [expr {$width == [dict get $result width] && $height == [dict get $result height]}] \
@@ -209,24 +222,24 @@ test inverter-draw-1 {a minimal inverter is drawn with its size and ports} -body
     cellname delete t_inv_min
 } -result {1 1 {1 in 2 out 3 vdd 4 vss} 0}
 
-test inverter-draw-2 {fingers and multiplier widen the cell} -body {
-    set result [dowel::inverter -cell t_inv_wide -wn 0.84 -wp 1.68 -l 0.15 -fingers 3 -multiplier 2]
+test inverter-draw-2 {fingers widen the cell} -body {
+    set result [dowel::inverter -cell t_inv_wide -wn 0.84 -wp 1.68 -l 0.15 -fingers 6]
     cell_size t_inv_wide
 } -cleanup {
     cellname delete t_inv_wide
 } -result {3.29 4.605}
 
 test inverter-draw-3 {an existing cell is never overwritten} -setup {
-    dowel::inverter -cell t_inv_twice -wn 0.42 -wp 0.42 -l 0.15 -fingers 1 -multiplier 1
+    dowel::inverter -cell t_inv_twice -wn 0.42 -wp 0.42 -l 0.15 -fingers 1
 } -body {
-    refused {dowel::inverter -cell t_inv_twice -wn 0.84 -wp 0.84 -l 0.15 -fingers 2 -multiplier 1}
+    refused {dowel::inverter -cell t_inv_twice -wn 0.84 -wp 0.84 -l 0.15 -fingers 2}
 } -cleanup {
     cellname delete t_inv_twice
 } -result {dowel::inverter: cell t_inv_twice exists already|no new cell}
 
 test inverter-draw-4 {the edit cell is the same before and after} -body {
     set before [cellname list window]
-    dowel::inverter -cell t_inv_edit -wn 0.42 -wp 0.42 -l 0.15 -fingers 1 -multiplier 1
+    dowel::inverter -cell t_inv_edit -wn 0.42 -wp 0.42 -l 0.15
     expr {[cellname list window] eq $before}
 } -cleanup {
     cellname delete t_inv_edit

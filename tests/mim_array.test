@@ -6,18 +6,18 @@ namespace import ::tcltest::*
 package require dowel
 
 set array_base {cell t_arr map {{a b} {b a}} nets {a ta bot b tb bot} unit_w 5 unit_l 5
-    dummies vss bottom west}
+    dummy vss bottom west}
 
 set array_sizes {one value or {capacitor value ...} for every capacitor}
 set array_range(unit_w)  "unit_w from 2.00 to 30.0 um on a 0.01 um grid, $array_sizes"
 set array_range(unit_l)  "unit_l from 2.00 to 30.0 um on a 0.01 um grid, $array_sizes"
 set array_range(nets)    {nets {capacitor top bottom ...}, names of letters, digits and _, top and bottom nets apart and none of them the dummy net}
-set array_range(dummies) {dummies a net name of letters, digits and _ that starts with a letter}
+set array_range(dummy)   {dummy a net name of letters, digits and _ that starts with a letter}
 set array_range(bottom)  {bottom one of: west, east, south, north}
 set array_range(ports)   {ports every net once: ta, tb, bot, vss}
 set array_range(cell)    {cell a name of letters, digits and _ that starts with a letter}
 set array_range(map)     {map {{name ...} ...}, row 0 at the south, up to 64 rows and columns of equal length, every name a capacitor of -nets or the dummy net, point-symmetric, one bottom net or only dummies in every}
-set array_allowed        {-cell -map -nets -unit_w -unit_l -dummies -bottom -ports -kit}
+set array_allowed        {-cell -map -nets -unit_w -unit_l -dummy -bottom -ports -kit}
 
 proc array_options {changes {drop {}}} {
     set options [dict merge $::array_base $changes]
@@ -256,12 +256,21 @@ test array-nets-missing {missing -nets} \
 test array-nets-pass {nets pass as capacitor to top and bottom} \
     {array_checked nets {}} {a {ta bot} b {tb bot}}
 
-test array-dummies-missing {missing -dummies} \
-    {array_refused {} dummies} \
-    [array_message "missing -dummies, allowed $array_range(dummies)"]
-test array-dummies-garbled {dummy net with a dash} \
-    {array_refused {dummies v-ss}} \
-    [array_message "-dummies v-ss is not a valid name, allowed $array_range(dummies)"]
+test array-dummy-missing {missing -dummy} \
+    {array_refused {} dummy} \
+    [array_message "missing -dummy, allowed $array_range(dummy)"]
+test array-dummy-garbled {dummy net with a dash} \
+    {array_refused {dummy v-ss}} \
+    [array_message "-dummy v-ss is not a valid name, allowed $array_range(dummy)"]
+
+# The old name, which counts units in the resistor primitives, names the new one
+set array_renamed {-dummies is now -dummy, the net of the dummy units as in dowel::centroid_map, allowed -dummy with a net name}
+test array-dummies-refused {-dummies in place of -dummy} \
+    {array_refused {dummies vss} dummy} [array_message $array_renamed]
+test array-dummies-beside {-dummies beside -dummy} \
+    {array_refused {dummies vss}} [array_message $array_renamed]
+test array-dummies-count {-dummies with a count, as the resistor primitives take it} \
+    {array_refused {dummies 2} dummy} [array_message $array_renamed]
 
 test array-bottom-unknown {bottom up is not a side} \
     {array_refused {bottom up}} \
@@ -327,7 +336,7 @@ set array_side_maps {
 
 proc array_side_draw {side} {
     dowel::mim_array -cell t_arr_$side -map [dict get $::array_side_maps $side] \
-        -nets {a ta ba b tb bb} -unit_w 5 -unit_l 5 -dummies vss -bottom $side
+        -nets {a ta ba b tb bb} -unit_w 5 -unit_l 5 -dummy vss -bottom $side
 }
 
 # Box in um of the label of a net
@@ -450,7 +459,7 @@ foreach side {west east south north} {
     test array-draw-$side-turn "bottom $side: map orientation" -body {
         set map {{a a b b} {b b a a}}
         array_unit_faults $map [dowel::mim_array -cell t_arr_turn -map $map \
-            -nets {a ta bot b tb bot} -unit_w 5 -unit_l 5 -dummies vss -bottom $side]
+            -nets {a ta bot b tb bot} -unit_w 5 -unit_l 5 -dummy vss -bottom $side]
     } -cleanup {
         cellname delete t_arr_turn
     } -result {}
@@ -459,7 +468,7 @@ foreach side {west east south north} {
 test array-draw-turned {south and north swap the width and height of west} -body {
     array_side_draw west
     dowel::mim_array -cell t_arr_turned -map {{a b b a} {a b b a}} -nets {a ta ba b tb bb} \
-        -unit_w 5 -unit_l 5 -dummies vss -bottom north
+        -unit_w 5 -unit_l 5 -dummy vss -bottom north
     expr {[cell_size t_arr_turned] eq [lreverse [cell_size t_arr_west]]}
 } -cleanup {
     cellname delete t_arr_west
@@ -481,7 +490,7 @@ test array-refuse-existing {an existing cell is never overwritten} -setup {
     set before [cell_size t_arr_west]
 } -body {
     list [refused {dowel::mim_array -cell t_arr_west -map {{a b} {b a}} -nets {a ta bot b tb bot} \
-            -unit_w 8 -unit_l 8 -dummies vss -bottom south}] \
+            -unit_w 8 -unit_l 8 -dummy vss -bottom south}] \
         [expr {[cell_size t_arr_west] eq $before}]
 } -cleanup {
     cellname delete t_arr_west
@@ -505,9 +514,9 @@ test array-refuse-edit {the edit cell is the same after a refusal inside the pla
 # ------------------------------------------------------------
 #  DRC and extraction
 # ------------------------------------------------------------
-# The DRC runs in a second Magic on GDS files, because a DRC catch-up
-# in this process can crash on helper cells that the generators
-# flattened and deleted.
+# The DRC runs in a second Magic on GDS files, because DRC in this
+# process reports false mimcc width errors on an array (see
+# array-drc-same-process).
 set array_dir [file join $root build test mim_array]
 file delete -force $array_dir
 file mkdir $array_dir
@@ -556,9 +565,9 @@ test array-drc {Magic DRC of arrays on each side, with dummy rows and at the tra
         lappend drawn t_arr_$side
     }
     dowel::mim_array -cell t_arr_mixed -map {{d d d} {a b a} {b a b} {a b a} {d d d}} \
-        -nets {a ta bot b tb bot} -unit_w {a 5 b 7} -unit_l {a 6 b 5} -dummies d -bottom east
+        -nets {a ta bot b tb bot} -unit_w {a 5 b 7} -unit_l {a 6 b 5} -dummy d -bottom east
     dowel::mim_array -cell t_arr_close -map {{a b} {b a}} -nets {a ta bot b tb bot} \
-        -unit_w 4.86 -unit_l 2 -dummies vss -bottom north
+        -unit_w 4.86 -unit_l 2 -dummy vss -bottom north
     lappend drawn t_arr_mixed t_arr_close
     foreach cell $drawn {
         array_write_gds $cell
@@ -575,9 +584,9 @@ test array-drc {Magic DRC of arrays on each side, with dummy rows and at the tra
 # which must still meet the metal3 minimum area.
 test array-drc-lone {Magic DRC of arrays with a top or a bottom net in the middle row only} -setup {
     dowel::mim_array -cell t_arr_lone_top -map {{a a} {b b} {a a}} -nets {a ta bot b tb bot} \
-        -unit_w 5 -unit_l 5 -dummies vss -bottom west
+        -unit_w 5 -unit_l 5 -dummy vss -bottom west
     dowel::mim_array -cell t_arr_lone_bottom -map {{a a} {b b} {a a}} -nets {a ta ba b ta bb} \
-        -unit_w 5 -unit_l 5 -dummies vss -bottom west
+        -unit_w 5 -unit_l 5 -dummy vss -bottom west
     set drawn {t_arr_lone_top t_arr_lone_bottom}
     foreach cell $drawn {
         array_write_gds $cell
@@ -589,6 +598,47 @@ test array-drc-lone {Magic DRC of arrays with a top or a bottom net in the middl
         cellname delete $cell
     }
 } -result {t_arr_lone_top 0 t_arr_lone_bottom 0}
+
+# DRC in the drawing process itself, which once crashed Magic (exit 139)
+# after an array's helper cells were deleted. The same process still
+# reports mimcc width errors (via3.1) where via4 lands on a unit's
+# contact, which the cell's GDS read back into a second Magic does not
+# show, so every error there must be of that kind and the read-back
+# count zero.
+test array-drc-same-process {DRC in the drawing process runs to its end} -body {
+    set script [file join $array_dir same_process.tcl]
+    set gds [file join $array_dir t_arr_same.gds]
+    set channel [open $script w]
+    puts $channel [list lappend auto_path [file join $root generators]]
+    puts $channel [list set gds $gds]
+    puts $channel {
+        package require dowel
+        dowel::mim_cap -cell t_cap_same -w 6 -l 5
+        dowel::mim_array -cell t_arr_same -map {{a b} {b a}} -nets {a ta bot b tb bot} \
+            -unit_w 6 -unit_l 5 -dummy vss -bottom west
+        foreach cell {t_cap_same t_arr_same} {
+            load $cell
+            select top cell
+            drc style drc(full)
+            drc check
+            drc catchup
+            set kinds [lsort -unique [dict keys [drc listall why]]]
+            puts "same $cell [drc listall count total] [list $kinds]"
+        }
+        gds write $gds
+        exit 0
+    }
+    close $channel
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    set status [catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null 2>@1} output]
+    set lines [lmap line [split $output \n] {expr {[string match "same *" $line] ? $line : [continue]}}]
+    set kinds {}
+    foreach line $lines {
+        lassign $line - cell count found
+        lappend kinds $cell [expr {$count == 0 ? "clean" : $found}]
+    }
+    list $status $kinds [array_drc t_arr_same]
+} -result {0 {t_cap_same clean t_arr_same {{MiM cap contact width < 64 (via3.1 + 2 * via3.4)}}} {t_arr_same 0}}
 
 # Devices by top, bottom, w and l, with their count. The dummy strip
 # extracts as devices from vss to vss, which are left out.
@@ -619,7 +669,7 @@ proc array_devices {path} {
 # the turn would show
 test array-extract {extracted units have the asked w and l between the port nets} -setup {
     dowel::mim_array -cell t_arr_ext -map {{a b b a} {a b b a}} -nets {a ta ba b tb bb} \
-        -unit_w {a 5 b 6} -unit_l {a 7 b 5.5} -dummies vss -bottom south -ports {vss bb ba tb ta}
+        -unit_w {a 5 b 6} -unit_l {a 7 b 5.5} -dummy vss -bottom south -ports {vss bb ba tb ta}
 } -body {
     set ports [cell_ports t_arr_ext]
     set previous [cellname list window]

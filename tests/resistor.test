@@ -5,6 +5,9 @@ package require tcltest
 namespace import ::tcltest::*
 package require dowel
 
+# The string values need the length fit that make build/units.tcl writes
+source [file join $root build units.tcl]
+
 set res_base(string) {cell t_rs width 1.41 unit_length 3.35 units 4}
 set res_base(array)  {cell t_ra width 1.41 unit_length 3.35 strings {{ra 4 x y} {rb 4 z vss}} rows 2}
 
@@ -450,42 +453,171 @@ test resistor-draw-paint-fails {a failure while painting leaves no cell} {
 } {expected floating-point number but got "x"|no new cell}
 
 # ------------------------------------------------------------
+#  Nominal resistance
+# ------------------------------------------------------------
+set res_advice {source build/units.tcl (made by make build/units.tcl)}
+
+# Runs script with dowel::res_fit replaced or removed, then restores it
+proc res_with_fit {table script} {
+    set saved $::dowel::res_fit
+    set ::dowel::res_fit $table
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::dowel::res_fit $saved
+    }
+}
+
+proc res_without_fit {script} {
+    set saved $::dowel::res_fit
+    unset ::dowel::res_fit
+    try {
+        uplevel 1 $script
+    } finally {
+        set ::dowel::res_fit $saved
+    }
+}
+
+proc res_fit_entry {entry} {
+    dict replace $::dowel::res_fit 1.41 $entry
+}
+
+# Unit value from the table, worked out here apart from the generator
+proc res_table_unit {width length} {
+    set entry [dict get $::dowel::res_fit $width]
+    expr {[dict get $entry per_um] * $length + [dict get $entry end]}
+}
+
+proc res_within {value reference bound} {
+    set error [expr {$value / $reference - 1}]
+    if {abs($error) <= $bound} {
+        return within
+    }
+    return "off by [format %.3g $error] ($value against $reference)"
+}
+
+test resistor-ohms-widths {the fit covers every width the kit draws} -body {
+    set unusable {}
+    foreach width [dowel::resistor_widths sky130] {
+        if {[catch {dowel::resistor_unit_ohms fit $width 0.51} message]} {
+            lappend unusable $width $message
+        }
+    }
+    list [lsort -real [dict keys $::dowel::res_fit]] $unusable
+} -result {{0.35 0.69 1.41 2.85 5.73} {}}
+
+# Dummies are drawn but are no part of the value
+test resistor-ohms-string {a string returns units times the unit value} -body {
+    set result [dowel::resistor_string -cell t_rs_ohms -width 1.41 -unit_length 3.35 \
+        -units 4 -dummies 2]
+    expr {[dict get $result ohms] == 4 * [res_table_unit 1.41 3.35]}
+} -cleanup {
+    res_delete t_rs_ohms
+} -result 1
+
+test resistor-ohms-array {an array returns each string's value} -body {
+    set result [dowel::resistor_array -cell t_ra_ohms -width 1.41 -unit_length 3.35 \
+        -strings {{ra 4 x y} {rb 8 z vss}} -rows 2]
+    set unit [res_table_unit 1.41 3.35]
+    set ohms [dict get $result ohms]
+    list [dict keys $ohms] [expr {[dict get $ohms ra] == 4 * $unit}] \
+        [expr {[dict get $ohms rb] == 8 * $unit}]
+} -cleanup {
+    res_delete t_ra_ohms
+} -result {{ra rb} 1 1}
+
+# The unit solve of res_unit.sp is a second figure for 1.41 by 3.35 um
+test resistor-ohms-res-unit {4 units of 1.41 by 3.35 um read 4 res_unit values} -body {
+    set ohms [res_checked string ohms {units 4}]
+    list [dict get $::dowel::res_unit width] [dict get $::dowel::res_unit length] \
+        [res_within $ohms [expr {4 * [dict get $::dowel::res_unit ohms]}] 1e-3]
+} -result {1.41 3.35 within}
+test resistor-ohms-fit-unit {the fit at 1.41 by 3.35 um meets the res_unit value} -body {
+    res_within [dowel::resistor_unit_ohms fit 1.41 3.35] [dict get $::dowel::res_unit ohms] 1e-3
+} -result within
+
+# A separate ngspice op of one 0.35 by 7.77 um unit, a width and length
+# the fit deck does not solve
+proc res_ngspice_unit {} {
+    set ngspice [auto_execok ngspice]
+    if {$ngspice eq ""} {
+        error "ngspice is not on the PATH"
+    }
+    set directory [file join $::root build test resistor_ohms]
+    file mkdir $directory
+    set deck [file join $directory unit_0p35.sp]
+    set channel [open $deck w]
+    puts $channel "unit_0p35   one res_xhigh_po 0.35 by 7.77 um unit at tt, 27 C
+.lib [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] tt
+Vt a 0 dc 10m
+Xres a 0 0 sky130_fd_pr__res_xhigh_po_0p35 l=7.77
+.temp 27
+.control
+set num_threads=1
+op
+let ohms = v(a) / -i(Vt)
+echo \"unit_ohms = \$&ohms\"
+.endc
+.end"
+    close $channel
+    catch {exec {*}$ngspice -b $deck < /dev/null 2>@1} output
+    if {![regexp -line {^unit_ohms = (\S+)$} $output - ohms] || ![dowel::is_decimal $ohms]} {
+        error "ngspice gave no unit value: [string range $output end-400 end]"
+    }
+    return $ohms
+}
+
+test resistor-ohms-ngspice {2 units of 0.35 by 7.77 um read 2 ngspice values} -body {
+    set result [dowel::resistor_string -cell t_rs_ngspice -width 0.35 -unit_length 7.77 -units 2]
+    res_within [dict get $result ohms] [expr {2 * [res_ngspice_unit]}] 1e-3
+} -cleanup {
+    res_delete t_rs_ngspice
+} -result within
+
+# Refusals, before anything is drawn
+foreach kind {string array} {
+    set caller dowel::resistor_$kind
+
+    test resistor-ohms-$kind-no-table "$kind without dowel::res_fit" \
+        [list res_without_fit [list res_refused $kind {}]] \
+        "$caller: no dowel::res_fit for the resistance, $res_advice|no new cell"
+    test resistor-ohms-$kind-no-width "$kind width missing from dowel::res_fit" \
+        [list res_with_fit [dict remove $::dowel::res_fit 1.41] [list res_refused $kind {}]] \
+        "$caller: dowel::res_fit has no entry for width 1.41, $res_advice|no new cell"
+    test resistor-ohms-$kind-garbled "$kind entry with a garbled per_um" \
+        [list res_with_fit [res_fit_entry {per_um 14x77 end 48}] [list res_refused $kind {}]] \
+        "$caller: dowel::res_fit entry {per_um 14x77 end 48} for width 1.41 has no number per_um, $res_advice|no new cell"
+}
+
+foreach {name table reason} {
+    not-dict   {1.41}                                  {dowel::res_fit {1.41} is not a dict of width to {per_um end}}
+    no-end     {1.41 {per_um 1477}}                    {dowel::res_fit entry {per_um 1477} for width 1.41 has no number end}
+    empty-end  {1.41 {per_um 1477 end {}}}             {dowel::res_fit entry {per_um 1477 end {}} for width 1.41 has no number end}
+    odd-entry  {1.41 {per_um}}                         {dowel::res_fit entry {per_um} for width 1.41 has no number per_um}
+    empty      {1.41 {}}                               {dowel::res_fit entry {} for width 1.41 has no number per_um}
+    zero       {1.41 {per_um 0 end 48}}                {dowel::res_fit entry {per_um 0 end 48} for width 1.41 has per_um not above 0}
+    negative   {1.41 {per_um -1477 end 48}}            {dowel::res_fit entry {per_um -1477 end 48} for width 1.41 has per_um not above 0}
+    below-zero {1.41 {per_um 100 end -335.01}}         {dowel::res_fit entry {per_um 100 end -335.01} for width 1.41 gives -0.01 ohm at 3.35 um}
+} {
+    test resistor-ohms-table-$name "dowel::res_fit $name" \
+        [list res_with_fit $table {res_refused string {}}] \
+        "dowel::resistor_string: $reason, $res_advice|no new cell"
+}
+test resistor-ohms-table-above-zero {a unit of 0.01 ohm passes} \
+    {res_with_fit {1.41 {per_um 100 end -334.99}} {format %.4f [res_checked string ohms {}]}} 0.0400
+test resistor-ohms-table-small-per-um {per_um 0.001 passes} \
+    {res_with_fit {1.41 {per_um 0.001 end 0}} {format %.4f [res_checked string ohms {}]}} 0.0134
+
+# ------------------------------------------------------------
 #  DRC
 # ------------------------------------------------------------
-# DRC runs in a second Magic on the cells' GDS, because Magic 8.3.629
-# crashes in drc catchup once a primitive has flattened and deleted its
-# unit cell in the same process. One run checks every case.
+# DRC runs in a second Magic on the cells' GDS, as the library datasheet
+# asks of a user's cells. One run checks every case.
 set res_dir [file join $root build test resistor]
 file delete -force $res_dir
 file mkdir $res_dir
 
-set res_drc_script [file join $res_dir drc.tcl]
-set channel [open $res_drc_script w]
-puts $channel {# drc.tcl   full DRC counts of cells read from GDS files
-foreach {path cell} [lrange $argv [expr {[lsearch -glob $argv *drc.tcl] + 1}] end] {
-    gds read $path
-    if {[cellname list exists $cell] eq "0"} {
-        puts "drc: no cell $cell in $path"
-        continue
-    }
-    load $cell
-    box values -10000um -10000um 10000um 10000um
-    select area metal1
-    set metal1 {}
-    foreach value [select bbox] {
-        lappend metal1 [magic::i2u $value]
-    }
-    select clear
-    drc style drc(full)
-    drc check
-    drc catchup
-    puts "drc: cell $cell metal1 $metal1 count [drc list count total]"
-    foreach {why boxes} [drc listall why] {
-        puts "drc: why $cell [llength $boxes] x $why"
-    }
-}
-exit 0}
-close $channel
+set res_drc_script [gds_drc_script $res_dir]
 
 #   name          call
 set res_drc_cases {

@@ -26,8 +26,10 @@ set trs_pins {
     vdd  m1 {2 2 6 4}
     vss  m1 {0.05 2.9 0.24 3.1}
 }
-set trs_inner [dowel::tap_ring_plan [dowel::tap_ring_check \
-    {-cell ota -kind p -width 0.29 -gap 0 -box {0.29 0.29 7.71 5.71}}]]
+# The stand-in's ring hugs its box closer than dowel::tap_ring allows,
+# so the plan is called without the option check.
+set trs_inner [dowel::tap_ring_plan \
+    {kit sky130 kind p width 0.29 gap 0 box {0.29 0.29 7.71 5.71}}]
 
 # Draws the stand-in as cell name, with more shapes and labels on only
 # the listed ports. Painted in the same order, a copy saves as the same
@@ -86,8 +88,8 @@ proc trs_draw {cell items} {
             }
             ring {
                 lassign $item - x0 y0 x1 y1 gap
-                set plan [dowel::tap_ring_plan [dowel::tap_ring_check \
-                    [list -cell ring -kind p -width 0.29 -gap $gap -box [list $x0 $y0 $x1 $y1]]]]
+                set plan [dowel::tap_ring_plan \
+                    [list kit sky130 kind p width 0.29 gap $gap box [list $x0 $y0 $x1 $y1]]]
                 dowel::paint_shapes [dict get $plan shapes]
                 trs_ring_label $item
             }

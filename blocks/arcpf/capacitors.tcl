@@ -196,7 +196,7 @@ proc arcpf::draw_capacitors {row} {
     set plan [capacitor_plan $row]
     set result [dowel::mim_array -cell [dict get $plan cell] -map [dict get $plan map] \
         -nets [dict get $plan nets] -unit_w [dict get $plan unit_w] \
-        -unit_l [dict get $plan unit_l] -dummies [dict get $plan dummy] \
+        -unit_l [dict get $plan unit_l] -dummy [dict get $plan dummy] \
         -bottom [dict get $plan bottom] -ports $arcpf::ports]
     return $result
 }

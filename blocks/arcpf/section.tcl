@@ -184,7 +184,7 @@ proc arcpf::draw_section {row cap res} {
 
     # The replica cell is drawn for the first section and placed by all
     lassign $replica wn wp l
-    set rep_options [list -cell arcpf_replica -wn $wn -wp $wp -l $l -fingers 1 -multiplier 1]
+    set rep_options [list -cell arcpf_replica -wn $wn -wp $wp -l $l]
     if {![dowel::cell_exists arcpf_replica]} {
         dowel::inverter {*}$rep_options
     }

@@ -5,19 +5,19 @@
 # ------------------------------------------------------------
 #  Sizes, one row a cell (wn, wp and l in um)
 # ------------------------------------------------------------
-# Every finger is one device of width wn or wp, so fingers x multiplier
-# of a cell, summed over its places in the row, is m in ota.spice. Cells
+# Every finger is one device of width wn or wp, so the fingers of a
+# cell, summed over its places in the row, are m in ota.spice. Cells
 # with shared rails take the largest wn and wp among them as their row
 # height, and a cell with own rails is exactly as tall as its devices.
 set sizes {
-    A          0.84    2.52   0.50    4   1   shared
-    CMFF       0.84    2.52   0.50    2   1   shared
-    CMFB       0.84    2.52   0.50    5   1   shared
-    BI         0.84    2.52   0.50    1   1   shared
-    BO         0.84    2.52   0.50    1   1   shared
-    BI_DIODE   0.84    2.52   0.50    1   1   shared
-    BO_DIODE   0.84    2.52   0.50    4   1   shared
-    C          5.04   10.08   0.35    8   1   own
+    A          0.84    2.52   0.50    4   shared
+    CMFF       0.84    2.52   0.50    2   shared
+    CMFB       0.84    2.52   0.50    5   shared
+    BI         0.84    2.52   0.50    1   shared
+    BO         0.84    2.52   0.50    1   shared
+    BI_DIODE   0.84    2.52   0.50    1   shared
+    BO_DIODE   0.84    2.52   0.50    4   shared
+    C          5.04   10.08   0.35    8   own
 }
 
 # Miller capacitors (w and l in um)
@@ -204,14 +204,14 @@ proc draw_ota {root} {
     # ------------------------------------------------------------
     set nrow 0
     set prow 0
-    foreach {group wn wp l fingers multiplier rails} $sizes {
+    foreach {group wn wp l fingers rails} $sizes {
         if {$rails eq "shared"} {
             set nrow [expr {max($nrow, $wn)}]
             set prow [expr {max($prow, $wp)}]
         }
     }
     set cells {}
-    foreach {group wn wp l fingers multiplier rails} $sizes {
+    foreach {group wn wp l fingers rails} $sizes {
         if {$rails eq "shared"} {
             lassign [list $nrow $prow] cell_nrow cell_prow
         } else {
@@ -219,7 +219,7 @@ proc draw_ota {root} {
         }
         set name ota_inv_[string tolower $group]
         dict set cells $group [dowel::inverter -cell $name -wn $wn -wp $wp -l $l \
-            -fingers $fingers -multiplier $multiplier -nrow $cell_nrow -prow $cell_prow]
+            -fingers $fingers -nrow $cell_nrow -prow $cell_prow]
         dict set cells $group name $name
         dict set cells $group rails $rails
     }

@@ -92,7 +92,7 @@ ext2spice -o [file join $out user_inv_flat.spice]
 | `-nrow`, `-prow` | height of the n and p diffusion rows, from `-wn` or `-wp` to 100 um | `-wn`, `-wp` |
 | `-kit` | sky130 | sky130 |
 
-`-nrow` and `-prow` let inverters of different widths share their rails. Cells drawn with the same `-nrow` and `-prow` have their rails, taps and gate contacts at the same heights, so they abut in a row (the OTA draws its small inverters so). A finger narrower than its row sits against the gap between the rows.
+The layout follows the kit's rules as `sky130::ruleset` gives them. The finger pitch is `-l` plus twice the gate to contact spacing (0.145 um), the gap between the rows holds the gate contact with its licon, li and metal1 spacing, the taps keep the diffusion spacing (0.28 um) from the devices, and the n-well keeps 0.34 um from the n-diffusion and encloses the p row and the n+ tap by 0.18 um. `-nrow` and `-prow` let inverters of different widths share their rails. Cells drawn with the same `-nrow` and `-prow` have their rails, taps and gate contacts at the same heights, so they abut in a row (the OTA draws its small inverters so). A finger narrower than its row sits against the gap between the rows.
 
 Each finger extracts as one device of width `-wn` or `-wp`, so a schematic gives the inverter as one nfet and one pfet with m equal to the finger count, and netgen merges the parallel fingers. The option `-multiplier` of earlier versions drew the same row as `-fingers` and was dropped. A call that still gives it is refused with a message that names `-fingers`.
 
@@ -166,7 +166,7 @@ dowel::route -layer m1 -width 0.30 -points [list $x $y0 $x [expr {$ring_y0 - 0.1
 | `-dummies` | dummy units at each end, 1 to 64 | 1 |
 | `-kit` | sky130 | sky130 |
 
-The shortest unit is one grid step above the kit's least length of 0.50 um, because the kit's own unit at 0.50 um fails poly.1a in Magic's rules. `-dummies` is a count of units in both resistor primitives. The MiM array names its dummy net with `-dummy`.
+The units stand at the column pitch of the kit's own resistor array, and the shortest unit is one grid step above the kit's least length of 0.50 um, because the kit's own unit at 0.50 um fails poly.1a in Magic's rules. `-dummies` is a count of units in both resistor primitives. The MiM array names its dummy net with `-dummy`.
 
 The pins are listed below in port order.
 
@@ -272,7 +272,7 @@ The map must follow the rules below, and a map that breaks one is refused with a
 - Every line of cells towards `-bottom` (a row for west and east, a column for south and north) holds units of one bottom net, or dummies only, because its bottom plates are one metal3 plate. A row may therefore not mix units and dummies. The dummy strip around the array is drawn by the procedure and needs no dummy cells in the map.
 - Every capacitor has at least one unit.
 
-A unit must be long enough for the metal5 tracks of its line, and a refusal gives the least drawn length. The array is planned with its bottom plates to the west and turned into place, and a quarter turn swaps the drawn w and l, so every unit still extracts with the asked `-unit_w` and `-unit_l`. The option `-dummies` of earlier versions named the dummy net and is refused with a message that names `-dummy`, because `-dummies` counts units in the resistor primitives.
+The rows are spaced so that each capm keeps 1.34 um from the metal3 plate of the next line, and the strip's bars stop short of the corners, because KLayout's capm.2b holds the grown plates of two bars apart across the inner corner. The metal5 tracks are 1.6 um wide at a 3.2 um pitch, so a unit must be long enough for the tracks of its line, and a refusal gives the least drawn length. The array is planned with its bottom plates to the west and turned into place, and a quarter turn swaps the drawn w and l, so every unit still extracts with the asked `-unit_w` and `-unit_l`. The option `-dummies` of earlier versions named the dummy net and is refused with a message that names `-dummy`, because `-dummies` counts units in the resistor primitives.
 
 Each top and bottom net has its pin on its metal3 riser, and the dummy net on the metal4 of a corner tie, as ports in the order of `-ports`. Beside `width`, `height` and `pins` (each `{layer {x0 y0 x1 y1}}`) the procedure returns `pitch` (`{x y}` of the unit grid), `outer` (the dummy strip's outer edge) and `units`, a list of `{name x y}` with the centre of every unit, for centroid checks.
 

@@ -37,8 +37,8 @@ proc dowel::refuse_existing {caller names} {
 }
 
 # Deletes a helper cell. Pending DRC areas are checked first, because
-# Magic 8.3.629 crashes in a later drc catchup, or reports false via3.1
-# errors, once a cell with pending areas has been deleted.
+# Magic 8.3.629 crashes (exit 139) in a later drc catchup once a cell
+# with pending areas has been deleted.
 proc dowel::delete_cell {name} {
     drc catchup
     cellname delete $name

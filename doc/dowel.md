@@ -325,4 +325,18 @@ gds write [file join $out user_inv_ringed.gds]
 
 ## 14 Tests
 
-The library's own tests run under Magic (tests/*.test) and in a plain tclsh (tests/pure/). Each option of each procedure has a case just past each limit, the limit itself, and a missing and a garbled value, and each refusal is checked to leave no cell. The user's flow of Section 1 runs in `make test` after them.
+The library's own tests run under Magic (tests/*.test) and in a plain tclsh (tests/pure/). The options of the drawing procedures have cases just past their limits, at the limits, and with missing and garbled values, and each refusal is checked to leave no cell behind. `dowel::place` and `dowel::put_label` pass their arguments to Magic unchecked. The user's flow of Section 1 runs in `make test` after the tests.
+
+## 15 CI run time
+
+The clean-clone runs of `.ci/run` below used an empty HOME and CI=true on this machine, one after another on the same day. The first is the commit before the library changes.
+
+| Commit | Cores | Tests | Wall time | Processor time |
+|---|---|---|---|---|
+| 7017606 | 8 | 1026 passed, 0 failed | 15.3 min | 65.5 min |
+| b082634 | 8 | failed, `ota_thd` timed out at 5 of 13 corners | 22.0 min | 105.0 min |
+| 107813f | 8 | 1154 passed, 0 failed | 18.0 min | 80.6 min |
+| 107813f | 2 (`taskset -c 0,1`) | 1154 passed, 0 failed | 46.0 min | 84.4 min |
+
+The library's changes touch no bench, and every layout is the same as before, yet the OTA's `ota_thd` took 76 to 87 s a corner in the run of b082634 and 44 to 56 s in the 8-core run of 107813f, against 32 to 43 s in the run of 7017606 and its time-out of 1.5 minutes. The machine's speed varied between these runs, and the same benches took more processor time throughout. The unit tests under Magic took 70 s against 40 s before, for the DRC proofs of the tap ring and the resistance cases, and the user's flow takes about 15 s.
+

@@ -303,7 +303,7 @@ irr_band, cascade_vcm and cascade_startup hold at every crossing, so no case was
 
 ### 8.11 Run time
 
-One `cascade` run on one thread took 19 to 20 s on this machine with nothing else running (two runs at typical), and 26 to 33 s while other runs shared it. Most of it is ngspice reading the extracted sections (Section 8.1). The spec step of `signoff run signoff/arcpf.toml --only spec` before the power-up bench, 55 ngspice runs of which 53 are `cascade` runs, took 122 s on the eight cores and 676 processor-seconds, about 12 s a run. `minutes` is 1, about three times the run alone and twice the run on a shared machine. One `cascade_startup` run took about 5.5 minutes alone (typical, 391 s with the extraction) and 6.3 processor-minutes on average in the 13-corner study, with every core busy, and its `minutes` is 15.
+One `cascade` run on one thread took 19 to 20 s on this machine with nothing else running (two runs at typical), and 26 to 33 s while other runs shared it. Most of it is ngspice reading the extracted sections (Section 8.1). The spec step of `signoff run signoff/arcpf.toml --only spec` before the power-up bench, 55 ngspice runs of which 53 are `cascade` runs, took 122 s on the eight cores and 676 processor-seconds, about 12 s a run. `minutes` is 2. It was 1, about three times the run alone and twice the run on a shared machine, until a clean-clone run of commit c54e7b1 on a slower day took up to 58 s a run (dowel library datasheet, Section 15). One `cascade_startup` run took about 5.5 minutes alone (typical, 391 s with the extraction) and 6.3 processor-minutes on average in the 13-corner study, with every core busy, and its `minutes` is 15.
 
 ## 9 Checks and faults
 

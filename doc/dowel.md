@@ -337,6 +337,7 @@ The clean-clone runs of `.ci/run` below used an empty HOME and CI=true on this m
 | b082634 | 8 | failed, `ota_thd` timed out at 5 of 13 corners | 22.0 min | 105.0 min |
 | 107813f | 8 | 1154 passed, 0 failed | 18.0 min | 80.6 min |
 | 107813f | 2 (`taskset -c 0,1`) | 1154 passed, 0 failed | 46.0 min | 84.4 min |
+| c54e7b1 | 8 | failed, `ota_thd` timed out at 5 of 13 corners | 24.1 min | 102.8 min |
 
-The library's changes touch no bench, and every layout is the same as before, yet the OTA's `ota_thd` took 76 to 87 s a corner in the run of b082634 and 44 to 56 s in the 8-core run of 107813f, against 32 to 43 s in the run of 7017606 and its time-out of 1.5 minutes. The machine's speed varied between these runs, and the same benches took more processor time throughout. The unit tests under Magic took 70 s against 40 s before, for the DRC proofs of the tap ring and the resistance cases, and the user's flow takes about 15 s.
+The library's changes touch no bench, and every layout is the same as before, yet the OTA's `ota_thd` took 76 to 87 s a corner in the run of b082634 and 44 to 56 s in the 8-core run of 107813f, against 32 to 43 s in the run of 7017606 and its time-out of 1.5 minutes. The machine's speed varied between these runs, and the same benches took more processor time throughout. Alone on the idle machine after the last run, the typical `ota_thd` deck of 7017606 took 51 s and that of c54e7b1, the same files, 64 s, against 29 s for the same deck earlier that day. In the run of c54e7b1 `cascade` took up to 58 s against its limit of 1 minute. `ota_thd` now sets `minutes` to 3 and `cascade` to 2, twice the slow figures. The unit tests under Magic took 70 s against 40 s before, for the DRC proofs of the tap ring and the resistance cases, and the user's flow takes about 15 s.
 

@@ -209,7 +209,7 @@ The crossing corners of the plan were run once on the extracted netlist, outside
 
 ## 9 Run time
 
-The whole sign-off run of signoff/ota.toml took 14 min 44 s on an eight-core machine (59.6 min of processor time) with `ota_startup` at a 1 ns step, of which the spec items took 380 s and the three faults 502 s. At the 5 ns step the same run on the working tree took 5 min 28 s (26.3 min of processor time), of which the spec items took 168 s and the faults 160 s. One `ota_startup` run at typical on one thread took 22.0 s at 5 ns against 102.2 s at 1 ns, two runs side by side on this machine. `ota_thd` took 48 s, and every other bench finished within 6 s. `ota_startup` sets `minutes` to 5, `ota_thd` to 1.5 and the others to 1.
+The whole sign-off run of signoff/ota.toml took 14 min 44 s on an eight-core machine (59.6 min of processor time) with `ota_startup` at a 1 ns step, of which the spec items took 380 s and the three faults 502 s. At the 5 ns step the same run on the working tree took 5 min 28 s (26.3 min of processor time), of which the spec items took 168 s and the faults 160 s. One `ota_startup` run at typical on one thread took 22.0 s at 5 ns against 102.2 s at 1 ns, two runs side by side on this machine. `ota_thd` took 48 s, and every other bench finished within 6 s. `ota_startup` sets `minutes` to 5, `ota_thd` to 3 and the others to 1. `ota_thd` was at 1.5 until two clean-clone runs on one day (commits b082634 and c54e7b1, dowel library datasheet, Section 15) took 76 to 90 s a corner on the same inputs that had taken 32 to 43 s that morning, and timed out at five corners.
 
 ## 10 Design review
 

@@ -109,6 +109,46 @@ exit 0}
     return $script
 }
 
+# Runs the script of gds_drc_script in dir on the {path cell} pairs of
+# arguments and returns a dict of cell to {count reasons}. drawn holds
+# each cell's metal1 box as drawn, and a cell whose box reads back
+# otherwise gets {error message} instead.
+proc gds_drc {dir arguments drawn} {
+    set script [gds_drc_script $dir]
+    set magic [auto_execok magic]
+    if {$magic eq ""} {
+        error "magic is not on the PATH"
+    }
+    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    catch {exec {*}$magic -dnull -noconsole -rcfile $rcfile $script \
+        {*}$arguments < /dev/null 2>@1} output
+    set channel [open [file join $dir drc.out] w]
+    puts $channel $output
+    close $channel
+
+    set reasons {}
+    foreach line [split $output \n] {
+        if {[regexp {^drc: why (\S+) (.*)$} $line - cell reason]} {
+            dict lappend reasons $cell $reason
+        }
+    }
+    set results {}
+    foreach line [split $output \n] {
+        if {![regexp {^drc: cell (\S+) metal1 (.*) count (\d+)$} $line - cell metal1 count]} {
+            continue
+        }
+        set own [dict get $drawn $cell]
+        set result [list $count [expr {[dict exists $reasons $cell] ? [dict get $reasons $cell] : {}}]]
+        foreach value $metal1 expected $own {
+            if {![string is double -strict $value] || abs($value - $expected) > 1e-6} {
+                set result [list error "metal1 read back as {$metal1}, drawn {$own}"]
+            }
+        }
+        dict set results $cell $result
+    }
+    return $results
+}
+
 # ------------------------------------------------------------
 #  Run
 # ------------------------------------------------------------

@@ -617,8 +617,6 @@ set res_dir [file join $root build test resistor]
 file delete -force $res_dir
 file mkdir $res_dir
 
-set res_drc_script [gds_drc_script $res_dir]
-
 #   name          call
 set res_drc_cases {
     string        {resistor_string -width 1.41 -unit_length 3.35 -units 3}
@@ -662,30 +660,7 @@ proc res_drc_run {} {
         return
     }
 
-    set magic [auto_execok magic]
-    if {$magic eq ""} {
-        error "magic is not on the PATH"
-    }
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    catch {exec {*}$magic -dnull -noconsole -rcfile $rcfile $::res_drc_script \
-        {*}$arguments < /dev/null 2>@1} output
-    set reasons {}
-    foreach line [split $output \n] {
-        if {[regexp {^drc: why (\S+) (.*)$} $line - cell reason]} {
-            dict lappend reasons $cell $reason
-        }
-    }
-    foreach line [split $output \n] {
-        if {![regexp {^drc: cell (\S+) metal1 (.*) count (\d+)$} $line - cell metal1 count]} {
-            continue
-        }
-        set own [dict get $drawn $cell]
-        set result [list $count [expr {[dict exists $reasons $cell] ? [dict get $reasons $cell] : {}}]]
-        foreach value $metal1 expected $own {
-            if {![string is double -strict $value] || abs($value - $expected) > 1e-6} {
-                set result [list error "metal1 read back as {$metal1}, drawn {$own}"]
-            }
-        }
+    dict for {cell result} [gds_drc $::res_dir $arguments $drawn] {
         set ::res_drc_result($cell) $result
     }
 }

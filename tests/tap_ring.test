@@ -337,8 +337,6 @@ set ring_dir [file join $root build test tap_ring]
 file delete -force $ring_dir
 file mkdir $ring_dir
 
-set ring_drc_script [gds_drc_script $ring_dir]
-
 set ring_shapes(substrate) {
     {ndiff 0 0.5 0.42 3.5}
     {psd   2 0 2.6 3}
@@ -440,34 +438,7 @@ proc ring_drc_run {} {
         return
     }
 
-    set magic [auto_execok magic]
-    if {$magic eq ""} {
-        error "magic is not on the PATH"
-    }
-    set rcfile [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
-    catch {exec {*}$magic -dnull -noconsole -rcfile $rcfile $::ring_drc_script \
-        {*}$arguments < /dev/null 2>@1} output
-    set channel [open [file join $::ring_dir drc.out] w]
-    puts $channel $output
-    close $channel
-
-    set reasons {}
-    foreach line [split $output \n] {
-        if {[regexp {^drc: why (\S+) (.*)$} $line - cell reason]} {
-            dict lappend reasons $cell $reason
-        }
-    }
-    foreach line [split $output \n] {
-        if {![regexp {^drc: cell (\S+) metal1 (.*) count (\d+)$} $line - cell metal1 count]} {
-            continue
-        }
-        set own [dict get $drawn $cell]
-        set result [list $count [expr {[dict exists $reasons $cell] ? [dict get $reasons $cell] : {}}]]
-        foreach value $metal1 expected $own {
-            if {![string is double -strict $value] || abs($value - $expected) > 1e-6} {
-                set result [list error "metal1 read back as {$metal1}, drawn {$own}"]
-            }
-        }
+    dict for {cell result} [gds_drc $::ring_dir $arguments $drawn] {
         set ::ring_drc_result($cell) $result
     }
 }

@@ -16,9 +16,12 @@ ARCPF_SOURCES := blocks/arcpf/sections.csv blocks/arcpf/sections.tcl \
                  blocks/arcpf/resistors.tcl blocks/arcpf/capacitors.tcl \
                  blocks/arcpf/section.tcl blocks/ota/ota.spice build/units.tcl
 
-LAYOUTS  := build/gds/ota.gds $(PASSIVE_GDS) $(SECTION_GDS)
-NETLISTS := build/spice/ota.spice $(PASSIVE_SPICE) $(SECTION_SPICE)
-TABLES   := build/arcpf/sections.csv build/arcpf/sections.param $(CAP_MAPS) build/benches/replica.inc
+SAR_SOURCES := blocks/sar/dac.tcl generators/centroid.tcl
+
+LAYOUTS  := build/gds/ota.gds $(PASSIVE_GDS) $(SECTION_GDS) build/gds/sar_dac.gds
+NETLISTS := build/spice/ota.spice $(PASSIVE_SPICE) $(SECTION_SPICE) build/spice/sar_dac.spice
+TABLES   := build/arcpf/sections.csv build/arcpf/sections.param $(CAP_MAPS) build/benches/replica.inc \
+            build/sar/sar_dac.map
 
 # The pinned venv runs the calculator, the plots and pytest.
 VENV    := .venv
@@ -79,6 +82,12 @@ $(PASSIVE_GDS) $(SECTION_GDS) &: blocks/arcpf/layout.tcl blocks/arcpf/gds.tcl $(
 	        { tail -20 build/log/gds-$$cell.out; echo "no $$gds written"; exit 1; }; \
 	done
 
+build/gds/sar_dac.gds: blocks/sar/layout.tcl $(SAR_SOURCES) $(GENERATORS)
+	@mkdir -p build/gds build/mag build/log
+	@rm -f $@
+	$(MAGIC) $< > build/log/$(@F).out 2>&1 || { tail -20 build/log/$(@F).out; exit 1; }
+	@test -s $@ || { tail -20 build/log/$(@F).out; echo "no $@ written"; exit 1; }
+
 # ------------------------------------------------------------
 #  Schematic netlists
 # ------------------------------------------------------------
@@ -91,6 +100,11 @@ build/spice/ota.spice: blocks/ota/ota.spice
 $(PASSIVE_SPICE) $(SECTION_SPICE) $(CAP_MAPS) &: blocks/arcpf/netlists.tcl generators/centroid.tcl $(ARCPF_SOURCES)
 	@mkdir -p build/spice build/arcpf
 	tclsh8.6 $< build/spice build/arcpf
+
+# The committed blocks/sar/sar_dac.spice must equal this fresh build.
+build/spice/sar_dac.spice build/sar/sar_dac.map &: blocks/sar/netlists.tcl $(SAR_SOURCES)
+	@mkdir -p build/spice build/sar
+	tclsh8.6 $< build/spice build/sar
 
 # ------------------------------------------------------------
 #  Device units

@@ -21,9 +21,10 @@ namespace eval centroid {
 # ------------------------------------------------------------
 #  Map
 # ------------------------------------------------------------
-# Returns a dict with cell, dummies (nets) and capacitors (a list of
-# name top bottom). Every line must parse. A pair line (DAC bit 0 with
-# its terminating unit) is not read yet and fails as unparsed.
+# Returns a dict with cell, dummies (nets), capacitors (a list of name
+# top bottom) and pairs (a list of two capacitor names each). Every line
+# must parse. A pair may come ahead of its capacitor lines, so its names are
+# looked up once the whole file is read.
 proc centroid::read_map {path} {
     variable name_pattern
     set text [shapes::read_text $path map]
@@ -31,6 +32,9 @@ proc centroid::read_map {path} {
     set cells {}
     set dummies {}
     set capacitors {}
+    set pairs {}
+    set pair_lines {}
+    set paired [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -78,6 +82,23 @@ proc centroid::read_map {path} {
                 }
                 lappend capacitors $fields
             }
+            pair {
+                if {[llength $fields] != 2} {
+                    error "$where: unparsed line '$line', pair takes two capacitor names"
+                }
+                lassign $fields first second
+                if {$first eq $second} {
+                    error "$where: pair $first $second names one capacitor twice"
+                }
+                foreach name $fields {
+                    if {[dict exists $paired $name]} {
+                        error "$where: capacitor $name is paired already on line [dict get $paired $name]"
+                    }
+                    dict set paired $name $number
+                }
+                lappend pairs $fields
+                lappend pair_lines $where
+            }
             default {
                 error "$where: unparsed line '$line'"
             }
@@ -98,8 +119,16 @@ proc centroid::read_map {path} {
             error "$path: capacitor [lindex $capacitor 0] has the dummy net [lindex $capacitor 1] on its top plate"
         }
     }
+    set names [lmap capacitor $capacitors {lindex $capacitor 0}]
+    foreach pair $pairs where $pair_lines {
+        foreach name $pair {
+            if {$name ni $names} {
+                error "$where: pair [join $pair] names $name, which is not a capacitor of the map"
+            }
+        }
+    }
     return [dict create cell [lindex $cells 0] dummies [lsort -unique $dummies] \
-        capacitors $capacitors]
+        capacitors $capacitors pairs $pairs]
 }
 
 # ------------------------------------------------------------
@@ -265,7 +294,8 @@ proc centroid::units {rects devices scale} {
 #  Judging
 # ------------------------------------------------------------
 # Returns {status lines}, status 0 for a pass. Units are split by their
-# nets into capacitors, dummies and strays.
+# nets into capacitors, dummies and strays. A pair is judged as one item
+# by the centroid of both members' units, and neither member alone.
 proc centroid::judge {map units} {
     variable limit_um
     set cell [dict get $map cell]
@@ -331,25 +361,61 @@ proc centroid::judge {map units} {
     set center_x [expr {$sum_x / $area}]
     set center_y [expr {$sum_y / $area}]
 
+    # Judged items, a pair in the place of its first member. A pair is
+    # labelled A+B, which the name pattern keeps apart from any capacitor.
+    set paired [dict create]
+    foreach pair [dict get $map pairs] {
+        foreach name $pair {
+            dict set paired $name $pair
+        }
+    }
+    set items {}
+    foreach capacitor [dict get $map capacitors] {
+        set name [lindex $capacitor 0]
+        if {![dict exists $paired $name]} {
+            lappend items [list $name]
+        } elseif {[dict get $paired $name] ni $items} {
+            lappend items [dict get $paired $name]
+        }
+    }
+
     # Offsets, the first in map order wins a tie for worst
     set worst ""
     set worst_offset -1.0
     set past 0
-    foreach capacitor [dict get $map capacitors] {
-        set name [lindex $capacitor 0]
-        lassign $sums($name) part_area part_x part_y
-        if {$part_area <= 0} {
-            lappend lines [format "centroid: %-8s %9s  no unit found" $name "0 units"]
+    foreach item $items {
+        set label [join $item +]
+        set part_area 0.0
+        set part_x 0.0
+        set part_y 0.0
+        set count 0
+        set missing {}
+        foreach name $item {
+            lassign $sums($name) member_area member_x member_y
+            set part_area [expr {$part_area + $member_area}]
+            set part_x [expr {$part_x + $member_x}]
+            set part_y [expr {$part_y + $member_y}]
+            incr count [llength $members($name)]
+            if {$member_area <= 0} {
+                lappend missing $name
+            }
+        }
+        if {[llength $missing]} {
+            set reason "no unit found"
+            if {[llength $item] > 1} {
+                set reason "no unit of [join $missing {, }] found"
+            }
+            lappend lines [format "centroid: %-8s %9s  %s" $label [shapes::plural $count unit] $reason]
             continue
         }
         set offset [expr {hypot($part_x / $part_area - $center_x, $part_y / $part_area - $center_y)}]
         lappend lines [format "centroid: %-8s %9s  offset %.5f um" \
-            $name [shapes::plural [llength $members($name)] unit] $offset]
+            $label [shapes::plural $count unit] $offset]
         if {$offset > $limit_um + 1e-9} {
             incr past
         }
         if {$offset > $worst_offset} {
-            set worst $name
+            set worst $label
             set worst_offset $offset
         }
     }
@@ -367,7 +433,7 @@ proc centroid::judge {map units} {
     }
     if {$past} {
         lappend lines [format "centroid: FAIL %s: %s is %.5f um off the array centroid, limit %s um, %d of %s past it" \
-            $cell $worst $worst_offset $limit_um $past [shapes::plural [llength [dict get $map capacitors]] capacitor]]
+            $cell $worst $worst_offset $limit_um $past [shapes::plural [llength $items] capacitor]]
         return [list 1 $lines]
     }
     lappend lines "centroid: PASS $cell"

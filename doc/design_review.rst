@@ -5,7 +5,7 @@
 Design review table
 ===================
 
-Every finding of the four reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review, and C-1 and C-2 those of the review of the cascade plan.
+Every finding of the first four reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review, C-1 and C-2 those of the review of the cascade plan, and A-5 the first case of the review of the SAR converter plan to be covered.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ Every finding of the four reviews of the plan is listed below with its severity,
    * - DR-4. The centroid rules rejected the DAC's single units, the dummies and odd resistor counts.
      - medium
      - Dummies are known by their tie net, bit 0 and the terminating unit are judged as one pair, and resistor units are 5 kohm.
-     - checks/centroid.tcl leaves units on the dummy net vss out and passes the six section arrays in ``make test`` (every offset 0.00000 um), with tests/centroid.test and the fault ``cz_off_centroid`` (4.77 um) in ``signoff run signoff/arcpf.toml``. Resistor strings of 4 to 52 units of 5 kohm interleave symmetrically (tests/resistor.test, tests/pure/arcpf_resistors.test). The paired bit 0 and terminating unit wait under ``unbuilt:sar_dac``.
+     - checks/centroid.tcl leaves units on the dummy net vss out and passes the six section arrays in ``make test`` (every offset 0.00000 um), with tests/centroid.test and the fault ``cz_off_centroid`` (4.77 um) in ``signoff run signoff/arcpf.toml``. Resistor strings of 4 to 52 units of 5 kohm interleave symmetrically (tests/resistor.test, tests/pure/arcpf_resistors.test). In ``sar_dac`` bit 0 and the terminating unit take the two centre cells on one diagonal (``dowel::centroid_map -pair``, tests/pure/centroid_map.test) and the check judges them as the pair ``b0+bt`` (tests/centroid.test and tests/pure/centroid_pair.test). ``make test`` passes ``sar_dac`` with every offset 0.00000 um, and the fault ``dac_off_centroid`` (bit 7 at 0.03906 um) fails it in ``signoff run signoff/sar.toml``.
    * - DR-5. The transistor-level carry search and ``ota_thd`` broke the CI budget.
      - low
      - The budget is built from run counts and every bench sets ``minutes``. Group C of the OTA is drawn as eight wide fingers, because 48 narrow ones made ``ota_thd`` take about nine minutes a corner on the extracted netlist.
@@ -58,7 +58,7 @@ Every finding of the four reviews of the plan is listed below with its severity,
    * - S-3. No SAR or OTA figure was run with mismatch.
      - high
      - The OTA has fixed-seed mismatch rows, and the DAC gets its own mismatch bench through the conversion loop.
-     - Rows ``gain_mismatch``, ``idd_mismatch`` and ``cmrr_mismatch`` (ten samples at typical) in signoff/ota.toml. The DAC bench waits under ``unbuilt:dac_mismatch``.
+     - Rows ``gain_mismatch``, ``idd_mismatch`` and ``cmrr_mismatch`` (ten samples at typical) in signoff/ota.toml. The bench ``dac_mismatch`` runs the DAC's conversion loop on 20 fixed-seed samples at typical with the rows ``dnl_mismatch`` and ``inl_mismatch`` in signoff/sar.toml: at most 0.113 and 0.124 LSB. The width of code 128 had a sigma of 0.023 LSB over those samples and 0.030 LSB over 100 more run outside CI, against 0.031 to 0.035 LSB by hand for a 2 by 2 um unit (SAR converter datasheet, Section 5).
    * - S-4. The converter could not sample its input, because an inverter ties a plate only to a rail and a plain transmission gate is nearly off at ss, 1.71 V, -40 C.
      - high
      - The primitive ``dowel::sample_switch`` with a boosted gate carries every input of the carry bench.
@@ -95,3 +95,7 @@ Every finding of the four reviews of the plan is listed below with its severity,
      - low
      - One sweep of 50 points a decade from 0.1 MHz x 10^(-15/50), edges at 0.2 and 5 MHz interpolated in log frequency, band tests with a relative tolerance. ngspice 45 spreads a decade sweep evenly over floor(decades x 50) steps between start and stop, so a 20 MHz stop moved every point by up to 0.03 %. The stop is the grid point 19.95 MHz with a little to spare. The same probe found that ``meas`` leaves out a point lying exactly on ``to=``, which made benches/cascade_ideal.sp read 16.32 instead of 16.27 dB with one Cp6 doubled, and its windows now reach a hair past the edges.
      - benches/cascade.sp checks 101 grid points from 0.1 to 10 MHz and one at 1 MHz before it prints. tests/cascade_cases.sh holds two stand-in cases whose least IRR lies exactly on the 10 MHz edge and on the interpolated 5 MHz edge, where the IRR 1/50 decade inside is 3.8 and 1.7 dB higher, to 0.1 dB of the ideal cascade. One run costs about 12 processor-seconds in the sign-off (active RC polyphase filter datasheet, Section 8.9).
+   * - A-5. The SAR line of the budget counted only the carry bench, while the rest of the converter would take 35 to 50 processor-minutes.
+     - low
+     - Each SAR line is measured on its first cell or a stand-in before more is added, and the lines are ceilings.
+     - The DAC line: the whole of ``signoff run signoff/sar.toml`` with DRC, LVS, PEX, ``dac_weights``, 20 samples of ``dac_mismatch`` and the fault ``dac_off_centroid`` took 27 s on one core, 0.45 of its 3 processor-minutes (SAR converter datasheet, Section 7). The comparator, switch, converter and carry lines wait under ``unbuilt:sar_comparator``, ``unbuilt:sar_sampling_switch``, ``unbuilt:sar_converter`` and ``unbuilt:carry``.

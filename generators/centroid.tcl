@@ -19,7 +19,7 @@ proc dowel::centroid_map_check {argv} {
     variable map_side_max
     variable map_count_max
     set caller dowel::centroid_map
-    set options [options $caller $argv {counts rows columns dummy}]
+    set options [options $caller $argv {counts rows columns dummy pair}]
 
     set name_rule {^[A-Za-z][A-Za-z0-9_]*$}
     set allowed "dummy a name of letters, digits and _ that starts with a letter"
@@ -57,7 +57,8 @@ proc dowel::centroid_map_check {argv} {
         }
         dict set counts $name $value
     }
-    set total [tcl::mathop::+ {*}[dict values $counts]]
+    set pair [map_pair $caller $options $counts $dummy]
+    set total [expr {[tcl::mathop::+ {*}[dict values $counts]] + [llength $pair]}]
 
     set rows {}
     set columns {}
@@ -75,7 +76,37 @@ proc dowel::centroid_map_check {argv} {
         error "$caller: -rows $rows -columns $columns hold [expr {$rows * $columns}] cells,\
             allowed at least $total cells for $total units"
     }
-    return [dict create counts $counts rows $rows columns $columns dummy $dummy]
+    if {[llength $pair] && ($rows % 2 || $columns % 2)} {
+        error "$caller: -pair needs a grid whose centre is a cell corner,\
+            allowed an even count of rows and of columns, not $rows x $columns"
+    }
+    return [dict create counts $counts rows $rows columns $columns dummy $dummy pair $pair]
+}
+
+# Two single units, such as a DAC's bit 0 and its terminating unit, that
+# are judged as one capacitor
+proc dowel::map_pair {caller options counts dummy} {
+    set allowed "pair {name name}, two names of letters, digits and _ apart from\
+        -counts and the dummy, one unit each"
+    if {![dict exists $options pair]} {
+        return {}
+    }
+    set text [dict get $options pair]
+    if {[catch {llength $text} length] || $length != 2} {
+        error "$caller: -pair {$text} is not two names, allowed $allowed"
+    }
+    foreach name $text {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $name]} {
+            error "$caller: -pair holds $name, not a valid name, allowed $allowed"
+        }
+        if {$name eq $dummy || [dict exists $counts $name]} {
+            error "$caller: -pair holds $name, a name used elsewhere, allowed $allowed"
+        }
+    }
+    if {[lindex $text 0] eq [lindex $text 1]} {
+        error "$caller: -pair names [lindex $text 0] twice, allowed $allowed"
+    }
+    return $text
 }
 
 # A missing side is the least that holds every unit. With neither side
@@ -121,20 +152,28 @@ proc dowel::map_grid {total rows columns} {
 # always to the one furthest behind its share, so no capacitor gathers
 # in one place. Dummy pairs come first in that walk, which puts them on
 # the outer rows, and an odd grid leaves its centre cell to a dummy.
+# A -pair takes the two centre cells on one diagonal, the first name
+# south-west of the centre, and stays out of the walk.
 proc dowel::centroid_map {args} {
     set params [centroid_map_check $args]
     dict with params {}
     set cells [expr {$rows * $columns}]
     set pairs [expr {$cells / 2}]
     set total [tcl::mathop::+ {*}[dict values $counts]]
-    set dummy_pairs [expr {$pairs - $total / 2}]
+    set centre {}
+    if {[llength $pair]} {
+        set centre [expr {($rows / 2 - 1) * $columns + $columns / 2 - 1}]
+    }
+    set dummy_pairs [expr {$pairs - $total / 2 - [llength $pair] / 2}]
 
     # walk over the first half
     set walk {}
     for {set r 0} {$r * $columns < $pairs} {incr r} {
         set row_cells {}
         for {set c 0} {$c < $columns && $r * $columns + $c < $pairs} {incr c} {
-            lappend row_cells [expr {$r * $columns + $c}]
+            if {$r * $columns + $c != $centre} {
+                lappend row_cells [expr {$r * $columns + $c}]
+            }
         }
         if {$r % 2} {
             set row_cells [lreverse $row_cells]
@@ -177,6 +216,10 @@ proc dowel::centroid_map {args} {
     foreach index $walk name $picks {
         lset flat $index $name
         lset flat [expr {$cells - 1 - $index}] $name
+    }
+    if {[llength $pair]} {
+        lset flat $centre [lindex $pair 0]
+        lset flat [expr {$cells - 1 - $centre}] [lindex $pair 1]
     }
 
     set map {}

@@ -10,6 +10,7 @@ namespace eval dowel {
         capm_m3_enclosure   0.14
         capm_plate_spacing  1.2
         capm_via3_spacing   0.14
+        capm_via2_spacing   0.1
         mimcc_m4_surround   0.005
         m5_width            1.6
         m5_spacing          1.6
@@ -35,11 +36,12 @@ proc dowel::mim_array_check {argv} {
         dummies "is now -dummy, the net of the dummy units as in dowel::centroid_map,\
             allowed -dummy with a net name"
     }
-    set options [options $caller $argv {cell map nets unit_w unit_l dummy bottom ports kit}]
+    set options [options $caller $argv {cell map nets unit_w unit_l dummy bottom plates pair ports kit}]
     set kit [check_kit $caller $options]
     set cell [check_cell $caller $options]
     kit_rules $kit
     set bottom [check_choice $caller bottom $options $sides]
+    set plates [check_choice $caller plates $options {row unit} row]
     set name_rule {^[A-Za-z][A-Za-z0-9_]*$}
 
     # dummy net
@@ -81,7 +83,25 @@ proc dowel::mim_array_check {argv} {
         }
     }
 
-    set map [mim_array_map $caller $options $nets $dummy $bottom]
+    # two single units judged as one capacitor
+    set pair {}
+    if {[dict exists $options pair]} {
+        set allowed "pair {capacitor capacitor}, two capacitors of -nets apart"
+        set pair [dict get $options pair]
+        if {[catch {llength $pair} length] || $length != 2} {
+            error "$caller: -pair {$pair} is not two capacitors, allowed $allowed"
+        }
+        foreach name $pair {
+            if {![dict exists $nets $name]} {
+                error "$caller: -pair names $name, not a capacitor of -nets, allowed $allowed"
+            }
+        }
+        if {[lindex $pair 0] eq [lindex $pair 1]} {
+            error "$caller: -pair names [lindex $pair 0] twice, allowed $allowed"
+        }
+    }
+
+    set map [mim_array_map $caller $options $nets $dummy $bottom $plates $pair]
 
     # unit sizes
     set defaults [::sky130::sky130_fd_pr__cap_mim_m3_1_defaults]
@@ -101,7 +121,7 @@ proc dowel::mim_array_check {argv} {
         }
     }
 
-    return [dict create cell $cell kit $kit bottom $bottom dummy $dummy \
+    return [dict create cell $cell kit $kit bottom $bottom plates $plates dummy $dummy \
         nets $nets map $map unit_w $unit_w unit_l $unit_l ports $ports]
 }
 
@@ -156,15 +176,18 @@ proc dowel::mim_array_sizes {caller name options capacitors min max} {
 }
 
 # The map is a list of rows, row 0 at the south and column 0 at the west.
-# Each line of cells that runs towards the bottom side holds units of
-# one bottom net, or dummies only, because its bottom plates are one
-# metal3 plate.
-proc dowel::mim_array_map {caller options nets dummy bottom} {
+# With row plates each line of cells that runs towards the bottom side
+# holds units of one bottom net, or dummies only, because its bottom
+# plates are one metal3 plate. With unit plates a line may hold any nets,
+# and its dummies stand at its ends, where their plates join the strip.
+proc dowel::mim_array_map {caller options nets dummy bottom plates pair} {
     variable map_side_max
+    set line_kind [expr {$bottom in {west east} ? "row" : "column"}]
+    set line_rule [expr {$plates eq "row" ? "one bottom net or only dummies in every $line_kind" \
+        : "dummies only at the ends of a $line_kind or filling it"}]
     set allowed "map {{name ...} ...}, row 0 at the south, up to $map_side_max rows\
         and columns of equal length, every name a capacitor of -nets or the dummy net,\
-        point-symmetric, one bottom net or only dummies in every\
-        [expr {$bottom in {west east} ? "row" : "column"}]"
+        point-symmetric but for the two capacitors of -pair, which face each other, $line_rule"
     set map [given $caller map $options {} $allowed]
     if {[catch {llength $map} rows] || $rows == 0 || $rows > $map_side_max} {
         error "$caller: -map is not a list of rows, allowed $allowed"
@@ -194,7 +217,7 @@ proc dowel::mim_array_map {caller options nets dummy bottom} {
         for {set c 0} {$c < $columns} {incr c} {
             set name [lindex $map $r $c]
             set other [lindex $map [expr {$rows - 1 - $r}] [expr {$columns - 1 - $c}]]
-            if {$name ne $other} {
+            if {$name ne $other && [lsort [list $name $other]] ne [lsort $pair]} {
                 error "$caller: -map puts $name at row $r column $c and $other opposite,\
                     allowed $allowed"
             }
@@ -213,6 +236,14 @@ proc dowel::mim_array_map {caller options nets dummy bottom} {
     }
     set index 0
     foreach line $lines {
+        if {$plates eq "unit"} {
+            set units [lsearch -all -not -exact $line $dummy]
+            if {[llength $units] && $dummy in [lrange $line [lindex $units 0] [lindex $units end]]} {
+                error "$caller: -map $kind $index holds a dummy between capacitor units, allowed $allowed"
+            }
+            incr index
+            continue
+        }
         set found {}
         foreach name [lsort -unique $line] {
             lappend found [expr {$name eq $dummy ? $dummy : [lindex [dict get $nets $name] 1]}]
@@ -305,6 +336,69 @@ proc dowel::mim_riser_span {y0 y1 height} {
     return [list [expr {$middle - $height / 2.0}] [expr {$middle + $height / 2.0}]]
 }
 
+# Unit plates of one row. Dummies at the row's ends join the strip in
+# metal3, and every other plate drops through a via2 beside its capm onto
+# a metal2 track of its bottom net, one track a net under the row. The
+# tracks leave west under the strip. Plates are {x0 y0 x1 y1 capm_x1}.
+# Returns the exits {net y east_end} and adds to the shapes of the caller.
+proc dowel::mim_unit_plates {line plates nets dummy ix0 ix1 cy via2 via2_keep extra m2_width m2_pitch shapes_name} {
+    upvar 1 $shapes_name shapes
+    set units [lsearch -all -not -exact $line $dummy]
+    set first [lindex $units 0]
+    set last [lindex $units end]
+
+    # end dummies
+    if {$first > 0} {
+        lassign [lindex $plates [expr {$first - 1}]] - y0 x1 y1
+        lappend shapes [list m3 $ix0 $y0 $x1 $y1]
+    }
+    if {$last < [llength $line] - 1} {
+        lassign [lindex $plates [expr {$last + 1}]] x0 y0 - y1
+        lappend shapes [list m3 $x0 $y0 $ix1 $y1]
+    }
+
+    # one track a bottom net, in order of appearance
+    set order {}
+    foreach index $units {
+        set net [lindex [dict get $nets [lindex $line $index]] 1]
+        if {$net ni $order} {
+            lappend order $net
+        }
+    }
+    set count [llength $order]
+    set ends {}
+    set exits {}
+    set index 0
+    foreach net $order {
+        set y [expr {$cy + ($index - ($count - 1) / 2.0) * $m2_pitch}]
+        dict set ends $net [list $y 0.0]
+        incr index
+    }
+    foreach index $units {
+        set net [lindex [dict get $nets [lindex $line $index]] 1]
+        lassign [lindex $plates $index] x0 y0 x1 y1 capm_x1
+        lassign [dict get $ends $net] y end
+        set vx0 [expr {$capm_x1 + $via2_keep}]
+        set vx1 [expr {$vx0 + $via2}]
+        if {$vx1 + $extra > $x1 + 1e-9 || $y - $via2 / 2.0 - $extra < $y0 - 1e-9
+                || $y + $via2 / 2.0 + $extra > $y1 + 1e-9} {
+            error "dowel::mim_array: units are too short for $count metal2 tracks a line,\
+                allowed plates of at least\
+                [snap_up [expr {($count - 1) * $m2_pitch + $via2 + 2 * $extra}] 0.01] um across the line"
+        }
+        lappend shapes \
+            [list via2 $vx0 [expr {$y - $via2 / 2.0}] $vx1 [expr {$y + $via2 / 2.0}]] \
+            [list m2 [expr {$vx0 - $extra}] [expr {$y - $via2 / 2.0 - $extra}] \
+                     [expr {$vx1 + $extra}] [expr {$y + $via2 / 2.0 + $extra}]]
+        dict set ends $net [list $y [expr {max($end, $vx1 + $extra)}]]
+    }
+    foreach net $order {
+        lassign [dict get $ends $net] y end
+        lappend exits [list $net $y $end]
+    }
+    return $exits
+}
+
 proc dowel::mim_track_length {count pitch via4 inset top_over row_space pair_tracks} {
     set reach [expr {2 * (($count - 1) / 2.0 * $pitch + $via4 / 2.0 + $inset - $top_over)}]
     set spacing [expr {$pair_tracks / 2.0 * $pitch - $row_space}]
@@ -339,6 +433,12 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
     set pad3      [expr {$via3 + 2 * $extra}]
     set riser_height [snap_up [expr {[rule m3_area $kit] / $pad3}] 0.01]
     set pad4      [expr {$via4 + 2 * $extra}]
+    set unit_plates [expr {[dict get $params plates] eq "unit"}]
+    set via2      [rule via2_size $kit]
+    set via2_keep [mim_rule capm_via2_spacing $kit]
+    set pad2      [expr {$via2 + 2 * $extra}]
+    set m2_width  [rule m2_width $kit]
+    set m2_pitch  [snap_up [expr {$pad2 / 2.0 + [rule m2_spacing $kit] + $m2_width / 2.0}]]
 
     set rows [llength $frame_map]
     set columns [llength [lindex $frame_map 0]]
@@ -366,9 +466,9 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
     set inset [tcl::mathfunc::max {*}$inset]
     set margin [expr {min($west, $south, $north)}]
 
-    # grid
+    # grid, with a plate gap along the row too where every unit has its own plate
     set gap [expr {$keep - $margin}]
-    set pitch_x [snap [expr {$w_max + $west + $east}]]
+    set pitch_x [snap [expr {$w_max + $west + $east + ($unit_plates ? $gap : 0)}]]
     set pitch_y [snap [expr {$l_max + $south + $north + $gap}]]
 
     # top nets a row, and the neighbouring rows that share the most
@@ -392,13 +492,17 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
 
     # row plates and their exit column
     set capm_x0 [expr {($pitch_x - $w_max) / 2.0}]
-    set pad_x1 [expr {$capm_x0 + $inset - $top_over - $wide_gap}]
-    set via_x1 [expr {$pad_x1 - $extra}]
-    set via_x0 [expr {$via_x1 - $via3}]
-    if {$capm_x0 - $via_x1 < $via_keep - 1e-9} {
-        error "dowel::mim_array: the plate via lies [expr {$capm_x0 - $via_x1}] um from the capm"
+    if {$unit_plates} {
+        set plate_x0 [expr {$capm_x0 - $west}]
+    } else {
+        set pad_x1 [expr {$capm_x0 + $inset - $top_over - $wide_gap}]
+        set via_x1 [expr {$pad_x1 - $extra}]
+        set via_x0 [expr {$via_x1 - $via3}]
+        if {$capm_x0 - $via_x1 < $via_keep - 1e-9} {
+            error "dowel::mim_array: the plate via lies [expr {$capm_x0 - $via_x1}] um from the capm"
+        }
+        set plate_x0 [expr {$via_x0 - $extra}]
     }
-    set plate_x0 [expr {$via_x0 - $extra}]
     set plate_x1 [expr {$columns * $pitch_x - $capm_x0 + $east}]
 
     set shapes {}
@@ -421,7 +525,9 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
         set cy [expr {($r + 0.5) * $pitch_y}]
         set band_y0 [expr {$r * $pitch_y + $gap / 2.0}]
         set band_y1 [expr {($r + 1) * $pitch_y - $gap / 2.0}]
-        set filler [expr {[lindex $line 0] eq $dummy}]
+        set filler [expr {[lsort -unique $line] eq [list $dummy]}]
+        set ends [lsearch -all -not -exact $line $dummy]
+        set plates {}
 
         # units centred in their cells
         set c 0
@@ -432,7 +538,10 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
             set ox [expr {$cx - ($cx0 + $cx1) / 2.0}]
             set oy [expr {$cy - ($cy0 + $cy1) / 2.0}]
             lappend places [list $name [snap $ox] [snap $oy] [snap $cx] [snap $cy]]
-            if {$filler} {
+            lassign [dict get $unit bottom] bx0 by0 bx1 by1
+            lappend plates [list [expr {$ox + $bx0}] [expr {$oy + $by0}] [expr {$ox + $bx1}] [expr {$oy + $by1}] \
+                                 [expr {$ox + $cx1}]]
+            if {$filler || $name eq $dummy} {
                 lassign [dict get $unit top] tx0 ty0 tx1 ty1
                 lassign [dict get $unit strip] sx0 sy0 sx1 sy1
                 set half 0.25
@@ -447,10 +556,15 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
             lappend shapes [list m3 $ix0 $band_y0 $plate_x1 $band_y1]
             continue
         }
-        lappend shapes [list m3 $plate_x0 $band_y0 $plate_x1 $band_y1]
-        set bottom_net [lindex [dict get $nets [lindex $line 0]] 1]
-        lappend shapes [list via3 $via_x0 [expr {$cy - $via3 / 2.0}] $via_x1 [expr {$cy + $via3 / 2.0}]]
-        lappend exits [list $bottom_net $cy]
+        if {$unit_plates} {
+            lappend exits {*}[mim_unit_plates $line $plates $nets $dummy $ix0 $ix1 \
+                $cy $via2 $via2_keep $extra $m2_width $m2_pitch shapes]
+        } else {
+            lappend shapes [list m3 $plate_x0 $band_y0 $plate_x1 $band_y1]
+            set bottom_net [lindex [dict get $nets [lindex $line 0]] 1]
+            lappend shapes [list via3 $via_x0 [expr {$cy - $via3 / 2.0}] $via_x1 [expr {$cy + $via3 / 2.0}]]
+            lappend exits [list $bottom_net $cy]
+        }
 
         # metal5 tracks, one a top net
         set row_tops {}
@@ -460,13 +574,51 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
             }
         }
         set count [llength $row_tops]
+
+        # A via4 over a short unit's contact would leave no room for its
+        # via3 cuts, so with unit plates it lands just past the contact's
+        # north end in the planning frame, and the row takes one top net.
+        if {$unit_plates} {
+            if {$count != 1} {
+                error "dowel::mim_array: -map puts units of [join $row_tops { and }] in one line,\
+                    allowed one top net a line with -plates unit"
+            }
+            set reach 0.0
+            foreach name $line {
+                if {$name ne $dummy} {
+                    set reach [expr {max($reach, [lindex [dict get $sizes $name] 1] / 2.0 - $inset)}]
+                }
+            }
+            set ty [expr {$cy + $reach + $via4 / 2.0}]
+            set next_m4 [expr {$cy + $pitch_y - $l_max / 2.0 + $inset - $top_over}]
+            if {$ty + $via4 / 2.0 + $wide_gap > $next_m4 + 1e-9} {
+                error "dowel::mim_array: the top via4 of a row lies within [format %.3f $wide_gap] um\
+                    of the next row's contact"
+            }
+            lappend tracks [list [lindex $row_tops 0] $ty]
+            set c 0
+            foreach name $line {
+                if {$name ne $dummy} {
+                    set cx [expr {($c + 0.5) * $pitch_x}]
+                    set contact_y1 [expr {$cy + [lindex [dict get $sizes $name] 1] / 2.0 - $inset}]
+                    if {$contact_y1 < $cy + $reach - 1e-9} {
+                        lappend shapes [list m4 [expr {$cx - $via4 / 2.0}] $contact_y1 \
+                                                [expr {$cx + $via4 / 2.0}] [expr {$cy + $reach}]]
+                    }
+                    lappend shapes [list via4 [expr {$cx - $via4 / 2.0}] [expr {$ty - $via4 / 2.0}] \
+                                              [expr {$cx + $via4 / 2.0}] [expr {$ty + $via4 / 2.0}]]
+                }
+                incr c
+            }
+            continue
+        }
         set index 0
         foreach top $row_tops {
             set ty [expr {$cy + ($index - ($count - 1) / 2.0) * $m5_pitch}]
             lappend tracks [list $top $ty]
             set c 0
             foreach name $line {
-                if {[lindex [dict get $nets $name] 0] eq $top} {
+                if {$name ne $dummy && [lindex [dict get $nets $name] 0] eq $top} {
                     lassign [dict get $sizes $name] w l
                     set reach [expr {$l / 2.0 - $inset + $top_over}]
                     if {abs($ty - $cy) + $via4 / 2.0 > $reach + 1e-9} {
@@ -572,11 +724,25 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
         lassign [mim_riser_span $y0 $y1 $riser_height] y0 y1
         lappend shapes [list m3 $x0 $y0 $x1 $y1]
         dict set pins $net [list m3 [list $x0 $y0 $x1 $y1]]
-        foreach y $ys {
-            lappend shapes \
-                [list m4 $x0 [expr {$y - $pad3 / 2.0}] [expr {$via_x1 + $extra}] [expr {$y + $pad3 / 2.0}]] \
-                [list via3 [expr {$x0 + $extra}] [expr {$y - $via3 / 2.0}] \
-                           [expr {$x1 - $extra}] [expr {$y + $via3 / 2.0}]]
+        set xc [expr {($x0 + $x1) / 2.0}]
+        foreach item $exits {
+            lassign $item exit_net y end
+            if {$exit_net ne $net} {
+                continue
+            }
+            if {$unit_plates} {
+                lappend shapes \
+                    [list m2 [expr {$xc - $pad2 / 2.0}] [expr {$y - $m2_width / 2.0}] $end [expr {$y + $m2_width / 2.0}]] \
+                    [list m2 [expr {$xc - $pad2 / 2.0}] [expr {$y - $pad2 / 2.0}] \
+                             [expr {$xc + $pad2 / 2.0}] [expr {$y + $pad2 / 2.0}]] \
+                    [list via2 [expr {$xc - $via2 / 2.0}] [expr {$y - $via2 / 2.0}] \
+                               [expr {$xc + $via2 / 2.0}] [expr {$y + $via2 / 2.0}]]
+            } else {
+                lappend shapes \
+                    [list m4 $x0 [expr {$y - $pad3 / 2.0}] [expr {$via_x1 + $extra}] [expr {$y + $pad3 / 2.0}]] \
+                    [list via3 [expr {$x0 + $extra}] [expr {$y - $via3 / 2.0}] \
+                               [expr {$x1 - $extra}] [expr {$y + $via3 / 2.0}]]
+            }
         }
     }
 

@@ -262,31 +262,168 @@ test cen-hand-1 {four units, offsets worked by hand} -body {
 #  Worst pick
 # ------------------------------------------------------------
 # Two units at (2, 2) and (10, 2) against six at x 2, 10, 18 and y 10,
-# 18: the pair is off by sqrt(90) and the six by sqrt(10). The pair is
-# a in the first case and b in the second.
-proc cen_pick_items {pair six} {
-    set items [list [list unit 0 0 4 4 t$pair b$pair] [list unit 8 0 4 4 t$pair b$pair]]
-    foreach y {8 16} {
+# 18: the two are off by sqrt(90) and the six by sqrt(10). The two units
+# are named left and right, and the rows of three low and high.
+proc cen_pick_items {left right low high} {
+    set items [list [list unit 0 0 4 4 t$left b$left] [list unit 8 0 4 4 t$right b$right]]
+    foreach y {8 16} name [list $low $high] {
         foreach x {0 8 16} {
-            lappend items [list unit $x $y 4 4 t$six b$six]
+            lappend items [list unit $x $y 4 4 t$name b$name]
         }
     }
     return $items
 }
 
 test cen-pick-1 {the worse capacitor is named when it comes first} -body {
-    cen_run [cen_layout t_cen_pick_a [cen_pick_items a b]] [cen_row_map pick_a t_cen_pick_a]
+    cen_run [cen_layout t_cen_pick_a [cen_pick_items a a b b]] [cen_row_map pick_a t_cen_pick_a]
 } -result [list 1 [list \
     "centroid: a          2 units  offset 9.48683 um" \
     "centroid: b          6 units  offset 3.16228 um" \
     "centroid: FAIL t_cen_pick_a: a is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
 
 test cen-pick-2 {the worse capacitor is named when it comes second} -body {
-    cen_run [cen_layout t_cen_pick_b [cen_pick_items b a]] [cen_row_map pick_b t_cen_pick_b]
+    cen_run [cen_layout t_cen_pick_b [cen_pick_items b b a a]] [cen_row_map pick_b t_cen_pick_b]
 } -result [list 1 [list \
     "centroid: a          6 units  offset 3.16228 um" \
     "centroid: b          2 units  offset 9.48683 um" \
     "centroid: FAIL t_cen_pick_b: b is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+# ------------------------------------------------------------
+#  Pairs
+# ------------------------------------------------------------
+# 4 by 4 array of 4 um units at an 8 um pitch, every top plate on top. a
+# holds the twelve outer cells, c one diagonal of the centre and b0 and
+# bt the other. The array centroid is the corner shared by the centre
+# cells, at (14, 14), and b0 at (10, 10) and bt at (18, 18) are each
+# half a cell diagonal, 4 * sqrt(2) = 5.65685 um, from it.
+#
+# Moving bt by dx to the right moves the array centroid by dx / 16 and
+# the centroid of b0 and bt by dx / 2, so the pair is 7 dx / 16 off and
+# a and c are dx / 16 off. A dx of 0.02 um gives 0.00875 um (inside)
+# and 0.00125 um, and 0.025 um, the next grid step, gives 0.0109375 um
+# (past) and 0.0015625 um. With bt_dummy set, the bt cell holds a
+# dummy instead.
+proc cen_pair_items {shift {bt_dummy 0}} {
+    set items {}
+    for {set row 0} {$row < 4} {incr row} {
+        for {set column 0} {$column < 4} {incr column} {
+            set x [expr {8 * $column}]
+            set y [expr {8 * $row}]
+            if {$row in {0 3} || $column in {0 3}} {
+                lappend items [list unit $x $y 4 4 top a]
+            } elseif {$row != $column} {
+                lappend items [list unit $x $y 4 4 top c]
+            } elseif {$row == 1} {
+                lappend items [list unit $x $y 4 4 top b0]
+            } elseif {$bt_dummy} {
+                lappend items [list unit $x $y 4 4 vss vss]
+            } else {
+                lappend items [list unit [expr {$x + $shift}] $y 4 4 top bt]
+            }
+        }
+    }
+    return $items
+}
+
+proc cen_pair_map {name cell {extra {"pair b0 bt"}}} {
+    return [cen_map $name [concat [list "cell $cell" "dummy vss" "capacitor a top a" \
+        "capacitor c top c" "capacitor b0 top b0" "capacitor bt top bt"] $extra]]
+}
+
+set cen_pair_gds [cen_layout t_cen_pair [cen_pair_items 0]]
+
+test cen-pair-1 {two single units on opposite centre cells pass as a pair} -body {
+    cen_run $cen_pair_gds [cen_pair_map pair t_cen_pair]
+} -result [list 0 [list \
+    "centroid: a         12 units  offset 0.00000 um" \
+    "centroid: c          2 units  offset 0.00000 um" \
+    "centroid: b0+bt      2 units  offset 0.00000 um" \
+    "centroid: PASS t_cen_pair"]]
+
+test cen-pair-2 {the same units fail when they are not paired} -body {
+    cen_run $cen_pair_gds [cen_pair_map unpaired t_cen_pair {}]
+} -result [list 1 [list \
+    "centroid: a         12 units  offset 0.00000 um" \
+    "centroid: c          2 units  offset 0.00000 um" \
+    "centroid: b0          1 unit  offset 5.65685 um" \
+    "centroid: bt          1 unit  offset 5.65685 um" \
+    "centroid: FAIL t_cen_pair: b0 is 5.65685 um off the array centroid, limit 0.01 um, 2 of 4 capacitors past it"]]
+
+test cen-pair-3 {a pair line ahead of its capacitor lines is read} -body {
+    cen_last $cen_pair_gds [cen_map pair_first {"cell t_cen_pair" "pair b0 bt" "dummy vss" \
+        "capacitor a top a" "capacitor c top c" "capacitor b0 top b0" "capacitor bt top bt"}]
+} -result {0 {centroid: PASS t_cen_pair}}
+
+foreach {case shift pair others verdict status} {
+    4 0.02  0.00875 0.00125 {PASS t_cen_pair_4} 0
+    5 0.025 0.01094 0.00156 {FAIL t_cen_pair_5: b0+bt is 0.01094 um off the array centroid, limit 0.01 um, 1 of 3 capacitors past it} 1
+} {
+    test cen-pair-$case "bt moved $shift um puts the pair $pair um off" -body [list \
+        cen_run [cen_layout t_cen_pair_$case [cen_pair_items $shift]] [cen_pair_map pair_$case t_cen_pair_$case]
+    ] -result [list $status [list \
+        "centroid: a         12 units  offset $others um" \
+        "centroid: c          2 units  offset $others um" \
+        "centroid: b0+bt      2 units  offset $pair um" \
+        "centroid: $verdict"]]
+}
+
+# With bt a dummy the fifteen units sum to (224 - 18, 224 - 18), so the
+# array centroid is at 206 / 15 = 13.7333 and a and c are 4 * sqrt(2) /
+# 15 = 0.37712 um off.
+test cen-pair-6 {a pair member with no unit fails} -body {
+    cen_run [cen_layout t_cen_pair_6 [cen_pair_items 0 1]] [cen_pair_map pair_6 t_cen_pair_6]
+} -result [list 1 [list \
+    "centroid: a         12 units  offset 0.37712 um" \
+    "centroid: c          2 units  offset 0.37712 um" \
+    "centroid: b0+bt       1 unit  no unit of bt found" \
+    "centroid: FAIL t_cen_pair_6: no unit of bt in the layout"]]
+
+test cen-pair-7 {a pair of a capacitor outside the map fails the check} -body {
+    cen_last $cen_pair_gds [cen_pair_map pair_7 t_cen_pair {"pair b0 bx"}]
+} -result [list 1 "centroid: FAIL pair_7: [file join $cen_dir pair_7.map]:7: pair b0 bx names bx, which is not a capacitor of the map"]
+
+# The worst pick layout with the two units paired as p0 and p1, or the
+# two rows of three as u and v. The pair is worse than the lone
+# capacitor in the first two cases and better in the last two, and
+# comes first in the map and then second.
+proc cen_pick_map {name cell order pair} {
+    set lines [list "cell $cell" "dummy vss"]
+    foreach capacitor $order {
+        lappend lines "capacitor $capacitor t$capacitor b$capacitor"
+    }
+    return [cen_map $name [concat $lines [list "pair $pair"]]]
+}
+
+set cen_pick_gds(p) [cen_layout t_cen_pick_p [cen_pick_items p0 p1 b b]]
+set cen_pick_gds(u) [cen_layout t_cen_pick_u [cen_pick_items a a u v]]
+
+test cen-pick-3 {a worse pair is named when it comes first} -body {
+    cen_run $cen_pick_gds(p) [cen_pick_map pick_3 t_cen_pick_p {p0 p1 b} {p0 p1}]
+} -result [list 1 [list \
+    "centroid: p0+p1      2 units  offset 9.48683 um" \
+    "centroid: b          6 units  offset 3.16228 um" \
+    "centroid: FAIL t_cen_pick_p: p0+p1 is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+test cen-pick-4 {a worse pair is named when it comes second} -body {
+    cen_run $cen_pick_gds(p) [cen_pick_map pick_4 t_cen_pick_p {b p0 p1} {p0 p1}]
+} -result [list 1 [list \
+    "centroid: b          6 units  offset 3.16228 um" \
+    "centroid: p0+p1      2 units  offset 9.48683 um" \
+    "centroid: FAIL t_cen_pick_p: p0+p1 is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+test cen-pick-5 {a worse capacitor is named after a better pair} -body {
+    cen_run $cen_pick_gds(u) [cen_pick_map pick_5 t_cen_pick_u {u v a} {u v}]
+} -result [list 1 [list \
+    "centroid: u+v        6 units  offset 3.16228 um" \
+    "centroid: a          2 units  offset 9.48683 um" \
+    "centroid: FAIL t_cen_pick_u: a is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
+
+test cen-pick-6 {a worse capacitor is named ahead of a better pair} -body {
+    cen_run $cen_pick_gds(u) [cen_pick_map pick_6 t_cen_pick_u {a u v} {u v}]
+} -result [list 1 [list \
+    "centroid: a          2 units  offset 9.48683 um" \
+    "centroid: u+v        6 units  offset 3.16228 um" \
+    "centroid: FAIL t_cen_pick_u: a is 9.48683 um off the array centroid, limit 0.01 um, 2 of 2 capacitors past it"]]
 
 # ------------------------------------------------------------
 #  Units of no capacitor
@@ -445,11 +582,16 @@ proc cen_read_map {lines} {
 
 test cen-map-1 {comments, blank lines and several dummy nets} {
     cen_read_map {"# written by: test" "" "cell c1" "dummy vss" "dummy vdd" "  capacitor cz_ip q_n vi_p  "}
-} {cell c1 dummies {vdd vss} capacitors {{cz_ip q_n vi_p}}}
+} {cell c1 dummies {vdd vss} capacitors {{cz_ip q_n vi_p}} pairs {}}
 
-test cen-map-2 {a pair line is not read yet} {
-    cen_read_map {"cell c1" "dummy vss" "capacitor b0 t0 bot" "capacitor bt tt bot" "pair b0 bt"}
-} {MAP:5: unparsed line 'pair b0 bt'}
+test cen-map-2 {a pair line after its capacitor lines} {
+    cen_read_map {"cell c1" "dummy vss" "capacitor b0 top b0" "capacitor bt top bt" "pair b0 bt"}
+} {cell c1 dummies vss capacitors {{b0 top b0} {bt top bt}} pairs {{b0 bt}}}
+
+test cen-map-15 {pair lines ahead of and between their capacitor lines} {
+    cen_read_map {"cell c1" "pair b0 bt" "dummy vss" "capacitor b0 top b0" "pair p q"
+        "capacitor p top p" "capacitor q top q" "capacitor bt top bt"}
+} {cell c1 dummies vss capacitors {{b0 top b0} {p top p} {q top q} {bt top bt}} pairs {{b0 bt} {p q}}}
 
 foreach {case lines result} {
     3 {"dummy vss" "capacitor a ta ba"}                        {MAP: 0 cell lines, one is needed}
@@ -464,6 +606,18 @@ foreach {case lines result} {
     12 {"cell c1" "dummy vss" "capacitor a {ta} ba"}           {MAP:3: unparsed line 'capacitor a {ta} ba', '{ta}' is not a name}
     13 {"cell c1" "dummy vss" "capacitor a t\"a ba"}           {MAP:3: unparsed line 'capacitor a t"a ba', 't"a' is not a name}
     14 {"cell c1 c2" "dummy vss" "capacitor a ta ba"}          {MAP:1: unparsed line 'cell c1 c2', cell takes one name}
+    16 {"cell c1" "dummy vss" "capacitor a ta ba" "pair a b"}  {MAP:4: pair a b names b, which is not a capacitor of the map}
+    17 {"cell c1" "dummy vss" "pair b a" "capacitor a ta ba"}  {MAP:3: pair b a names b, which is not a capacitor of the map}
+    18 {"cell c1" "dummy vss" "capacitor a ta ba" "capacitor b tb bb" "capacitor c tc bc" "pair a b" "pair c b"}
+        {MAP:7: capacitor b is paired already on line 6}
+    19 {"cell c1" "dummy vss" "capacitor a ta ba" "capacitor b tb bb" "pair a b" "pair a b"}
+        {MAP:6: capacitor a is paired already on line 5}
+    20 {"cell c1" "dummy vss" "capacitor a ta ba" "pair a a"}  {MAP:4: pair a a names one capacitor twice}
+    21 {"cell c1" "dummy vss" "capacitor a ta ba" "pair a"}    {MAP:4: unparsed line 'pair a', pair takes two capacitor names}
+    22 {"cell c1" "dummy vss" "capacitor a ta ba" "capacitor b tb bb" "pair a b c"}
+        {MAP:5: unparsed line 'pair a b c', pair takes two capacitor names}
+    23 {"cell c1" "dummy vss" "capacitor a ta ba" "capacitor b tb bb" "pair a+b"}
+        {MAP:5: unparsed line 'pair a+b', 'a+b' is not a name}
 } {
     test cen-map-$case "map refused: $result" [list cen_read_map $lines] $result
 }

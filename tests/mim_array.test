@@ -16,8 +16,8 @@ set array_range(dummy)   {dummy a net name of letters, digits and _ that starts 
 set array_range(bottom)  {bottom one of: west, east, south, north}
 set array_range(ports)   {ports every net once: ta, tb, bot, vss}
 set array_range(cell)    {cell a name of letters, digits and _ that starts with a letter}
-set array_range(map)     {map {{name ...} ...}, row 0 at the south, up to 64 rows and columns of equal length, every name a capacitor of -nets or the dummy net, point-symmetric, one bottom net or only dummies in every}
-set array_allowed        {-cell -map -nets -unit_w -unit_l -dummy -bottom -ports -kit}
+set array_range(map)     {map {{name ...} ...}, row 0 at the south, up to 64 rows and columns of equal length, every name a capacitor of -nets or the dummy net, point-symmetric but for the two capacitors of -pair, which face each other, one bottom net or only dummies in every}
+set array_allowed        {-cell -map -nets -unit_w -unit_l -dummy -bottom -plates -pair -ports -kit}
 
 proc array_options {changes {drop {}}} {
     set options [dict merge $::array_base $changes]
@@ -683,5 +683,129 @@ test array-extract {extracted units have the asked w and l between the port nets
 } -cleanup {
     cellname delete t_arr_ext
 } -result {{1 vss 2 bb 3 ba 4 tb 5 ta} {{ta ba 5 7 4} {tb bb 6 5.5 4}}}
+
+# ------------------------------------------------------------
+#  Unit plates and a pair of single units
+# ------------------------------------------------------------
+set array_range(pair) {pair {capacitor capacitor}, two capacitors of -nets apart}
+set array_map_unit "[string map {{one bottom net or only dummies in every} {dummies only at the ends of a}} $array_range(map)] row or filling it"
+
+test array-plates-default {plates default to row} {array_checked plates {}} row
+test array-plates-unit {unit plates pass} {array_checked plates {plates unit}} unit
+test array-plates-unknown {an unknown plate kind fails} \
+    {array_refused {plates cell}} \
+    [array_message "-plates cell is not known, allowed plates one of: row, unit"]
+
+test array-pair-map {two capacitors of -pair may face each other} \
+    {array_checked map {map {{a b} {a b}} pair {a b}}} {{a b} {a b}}
+test array-pair-map-without {the same map without -pair fails} \
+    {array_refused {map {{a b} {a b}}}} \
+    [array_message "-map puts a at row 0 column 0 and b opposite, allowed $array_map_row"]
+test array-pair-one {a pair of one capacitor fails} \
+    {array_refused {pair a}} \
+    [array_message "-pair {a} is not two capacitors, allowed $array_range(pair)"]
+test array-pair-stranger {a pair naming no capacitor of -nets fails} \
+    {array_refused {pair {a c}}} \
+    [array_message "-pair names c, not a capacitor of -nets, allowed $array_range(pair)"]
+test array-pair-twice {a pair of one capacitor twice fails} \
+    {array_refused {pair {a a}}} \
+    [array_message "-pair names a twice, allowed $array_range(pair)"]
+
+test array-unit-mixed-row {unit plates take two bottom nets in a row} \
+    {array_checked map {plates unit nets {a ta ba b ta bb} map {{vss a b vss} {vss b a vss}}}} \
+    {{vss a b vss} {vss b a vss}}
+test array-unit-inner-dummy {unit plates refuse a dummy between units} \
+    {array_refused {plates unit map {{a vss b} {b vss a}}}} \
+    [array_message "-map row 0 holds a dummy between capacitor units, allowed $array_map_unit"]
+
+# Two top nets in a row leave no place for a second via4 beside the
+# contacts, so unit plates take one.
+test array-unit-two-tops {unit plates refuse two top nets in a row} \
+    {array_refused {plates unit}} \
+    [array_message "-map puts units of ta and tb in one line, allowed one top net a line with -plates unit"]
+
+# Plates of 2 um units are 2.4 um across the row, and each track pad
+# needs 0.38 um at a 0.4 um pitch, so six bottom nets fit and seven do not.
+proc array_unit_line {count} {
+    set names [lrange {a b c d e f g} 0 [expr {$count - 1}]]
+    set nets {}
+    foreach name $names {
+        lappend nets $name top n$name
+    }
+    return [list $nets [list [list {*}$names {*}[lreverse $names]]]]
+}
+
+test array-unit-tracks-past {seven bottom nets in a row of 2 um units fail} -body {
+    lassign [array_unit_line 7] nets map
+    refused [list dowel::mim_array -cell t_arr_tracks7 -map $map -nets $nets -unit_w 2 -unit_l 2 \
+        -dummy vss -bottom west -plates unit]
+} -result {dowel::mim_array: units are too short for 7 metal2 tracks a line, allowed plates of at least 2.78 um across the line|no new cell}
+
+test array-unit-tracks-limit {six bottom nets in a row of 2 um units pass} -body {
+    lassign [array_unit_line 6] nets map
+    set result [dowel::mim_array -cell t_arr_tracks6 -map $map -nets $nets -unit_w 2 -unit_l 2 \
+        -dummy vss -bottom west -plates unit]
+    llength [dict get $result units]
+} -cleanup {
+    cellname delete t_arr_tracks6
+} -result 12
+
+# A 6 by 6 array of unit plates with a dummy ring and a pair at the
+# centre, drawn on each side, checked by DRC in a second Magic and by
+# the centroid check, which extracts every unit's nets.
+proc array_unit_plan {} {
+    set core [dowel::centroid_map -counts {p 8 q 4 r 2} -pair {s t} -rows 4 -columns 4 -dummy vss]
+    set map [list [lrepeat 6 vss]]
+    foreach row $core {
+        lappend map [list vss {*}$row vss]
+    }
+    lappend map [lrepeat 6 vss]
+    return $map
+}
+
+test array-unit-drc {unit-plate arrays on each side are clean and keep their centroids} -setup {
+    set map [array_unit_plan]
+    set nets {p top p q top q r top r s top s t top t}
+    set drawn {}
+    foreach side {west east south north} {
+        dowel::mim_array -cell t_arr_unit_$side -map $map -nets $nets -pair {s t} -plates unit \
+            -unit_w 2 -unit_l 2 -dummy vss -bottom $side
+        lappend drawn t_arr_unit_$side
+        array_write_gds t_arr_unit_$side
+    }
+    set map_path [file join $array_dir t_arr_unit.map]
+    set channel [open $map_path w]
+    puts $channel "dummy vss"
+    foreach name {p q r s t} {
+        puts $channel "capacitor $name top $name"
+    }
+    puts $channel "pair s t"
+    close $channel
+} -body {
+    set result [array_drc $drawn]
+    set rc [file join $::env(PDK_ROOT) sky130A libs.tech magic sky130A.magicrc]
+    foreach cell $drawn {
+        set cell_map [file join $array_dir $cell.map]
+        set channel [open $cell_map w]
+        puts $channel "cell $cell"
+        puts -nonewline $channel [read [set in [open $map_path]]]
+        close $in
+        close $channel
+        catch {exec magic -dnull -noconsole -rcfile $rc [file join $root checks centroid.tcl] \
+            [file join $array_dir $cell.gds] $cell_map [file join $array_dir centroid_$cell] 2>@1} output
+        set counts {}
+        foreach line [split $output \n] {
+            if {[regexp {^centroid: (\S+) +(\d+) units? } $line - name count]} {
+                lappend counts $name $count
+            }
+        }
+        lappend result [lindex [regexp -all -inline {centroid: (?:PASS|FAIL) [^\n]*} $output] end] $counts
+    }
+    set result
+} -cleanup {
+    foreach cell $drawn {
+        cellname delete $cell
+    }
+} -result {t_arr_unit_west 0 t_arr_unit_east 0 t_arr_unit_south 0 t_arr_unit_north 0 {centroid: PASS t_arr_unit_west} {p 8 q 4 r 2 s+t 2} {centroid: PASS t_arr_unit_east} {p 8 q 4 r 2 s+t 2} {centroid: PASS t_arr_unit_south} {p 8 q 4 r 2 s+t 2} {centroid: PASS t_arr_unit_north} {p 8 q 4 r 2 s+t 2}}
 
 tcltest::cleanupTests

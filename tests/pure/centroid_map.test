@@ -161,10 +161,10 @@ test map-dummy-default {dummy name defaults to dummy} \
 
 test map-unknown {unknown option} \
     {map_refused -counts {a 2} -kit sky130} \
-    {dowel::centroid_map: unknown option -kit, allowed: -counts -rows -columns -dummy}
+    {dowel::centroid_map: unknown option -kit, allowed: -counts -rows -columns -dummy -pair}
 test map-no-value {option without a value} \
     {map_refused -counts {a 2} -rows} \
-    {dowel::centroid_map: option -rows has no value, allowed: -counts -rows -columns -dummy}
+    {dowel::centroid_map: option -rows has no value, allowed: -counts -rows -columns -dummy -pair}
 
 # ------------------------------------------------------------
 #  Grid picks
@@ -343,5 +343,68 @@ test map-sections-3 {every section array is point-symmetric and centred} -body {
 #  Summary
 # ------------------------------------------------------------
 set map_failed $::tcltest::numTests(Failed)
+# ------------------------------------------------------------
+#  Pair of single units
+# ------------------------------------------------------------
+set map_range(pair) {pair {name name}, two names of letters, digits and _ apart from -counts and the dummy, one unit each}
+
+test map-pair-centre {the pair takes the two centre cells on one diagonal, first name south-west} -body {
+    set map [dowel::centroid_map -counts {a 4 b 2} -pair {p q} -rows 2 -columns 4 -dummy d]
+    list [lindex $map 0 1] [lindex $map 1 2] [lsort -stride 2 [dowel::map_counts $map]]
+} -result {p q {a 4 b 2 p 1 q 1}}
+
+test map-pair-dac {the DAC core: 256 cells, each bit centred, the pair centred together} -body {
+    set map [dowel::centroid_map -counts {b7 128 b6 64 b5 32 b4 16 b3 8 b2 4 b1 2} -pair {b0 bt} \
+        -rows 16 -columns 16 -dummy vss]
+    set centroids [dowel::map_centroids $map]
+    set off {}
+    dict for {name point} $centroids {
+        if {$name ni {b0 bt} && (abs([lindex $point 0] - 8) > 1e-9 || abs([lindex $point 1] - 8) > 1e-9)} {
+            lappend off $name
+        }
+    }
+    lassign [dict get $centroids b0] x0 y0
+    lassign [dict get $centroids bt] x1 y1
+    list [lsort -stride 2 [dowel::map_counts $map]] $off [lindex $map 7 7] [lindex $map 8 8] \
+        [expr {($x0 + $x1) / 2}] [expr {($y0 + $y1) / 2}] [map_asymmetric $map]
+} -result {{b0 1 b1 2 b2 4 b3 8 b4 16 b5 32 b6 64 b7 128 bt 1} {} b0 bt 8.0 8.0 {{b0 at 7 7} {bt at 8 8}}}
+
+test map-pair-dummies {dummy cells stay where the pair is taken out of the walk} -body {
+    lsort -stride 2 [dowel::map_counts [dowel::centroid_map -counts {a 4} -pair {p q} -rows 2 -columns 6 -dummy d]]
+} -result {a 4 d 6 p 1 q 1}
+
+test map-pair-grid {without a grid the pair counts two units} -body {
+    set map [dowel::centroid_map -counts {a 2} -pair {p q} -dummy d]
+    list [llength $map] [llength [lindex $map 0]] [lindex $map 0 0] [lindex $map 1 1]
+} -result {2 2 p q}
+
+test map-pair-one {a pair of one name fails} \
+    {map_refused -counts {a 2} -pair {p}} \
+    "dowel::centroid_map: -pair {p} is not two names, allowed $map_range(pair)"
+test map-pair-three {a pair of three names fails} \
+    {map_refused -counts {a 2} -pair {p q r}} \
+    "dowel::centroid_map: -pair {p q r} is not two names, allowed $map_range(pair)"
+test map-pair-twice {one name twice fails} \
+    {map_refused -counts {a 2} -pair {p p}} \
+    "dowel::centroid_map: -pair names p twice, allowed $map_range(pair)"
+test map-pair-counted {a name of -counts fails} \
+    {map_refused -counts {a 2} -pair {a q}} \
+    "dowel::centroid_map: -pair holds a, a name used elsewhere, allowed $map_range(pair)"
+test map-pair-dummy {the dummy name fails} \
+    {map_refused -counts {a 2} -pair {p d} -dummy d} \
+    "dowel::centroid_map: -pair holds d, a name used elsewhere, allowed $map_range(pair)"
+test map-pair-garbled {a name with a dash fails} \
+    {map_refused -counts {a 2} -pair {p-1 q}} \
+    "dowel::centroid_map: -pair holds p-1, not a valid name, allowed $map_range(pair)"
+test map-pair-not-list {a pair that is not a list fails} \
+    {map_refused -counts {a 2} -pair "\{p q"} \
+    "dowel::centroid_map: -pair {{p q} is not two names, allowed $map_range(pair)"
+test map-pair-odd-rows {an odd row count has no centre corner} \
+    {map_refused -counts {a 4} -pair {p q} -rows 3 -columns 2} \
+    {dowel::centroid_map: -pair needs a grid whose centre is a cell corner, allowed an even count of rows and of columns, not 3 x 2}
+test map-pair-odd-columns {an odd column count has no centre corner} \
+    {map_refused -counts {a 4} -pair {p q} -rows 2 -columns 5} \
+    {dowel::centroid_map: -pair needs a grid whose centre is a cell corner, allowed an even count of rows and of columns, not 2 x 5}
+
 cleanupTests
 exit [expr {$map_failed > 0}]

@@ -1,6 +1,6 @@
 # dowel-rack
 
-dowel-rack is a library of Magic Tcl generators for the SKY130 process (sky130A) that draws analog primitives from parameters, and the blocks built only from them. The primitives are an inverter cell, tap rings, routing helpers, res_xhigh_po strings and interleaved resistor arrays, and cap_mim_m3_1 arrays placed by a common-centroid map. The first block is the inverter-based fully differential OTA of the Kitami paper on an active RC polyphase filter (Section 5), which the six polyphase sections and their cascade will use. The six polyphase sections, each with its resistor and capacitor arrays, two OTAs in tap rings and a replica inverter on a vcm port, are drawn and signed off (the active RC polyphase filter and section passives datasheets in doc/), and their extracted cascade carries the filter's image rejection rows over the 13 corners and 40 mismatch samples. Its power-up transient is signed off at three corners in CI and studied at all 13. The 8-bit SAR converter is next, and a PNP bias cell, a filter tile and a 10-bit DAC come after it.
+dowel-rack is a library of Magic Tcl generators for the SKY130 process (sky130A) that draws analog primitives from parameters, and the blocks built only from them. The primitives are an inverter cell, tap rings, routing helpers, res_xhigh_po strings and interleaved resistor arrays, and cap_mim_m3_1 arrays placed by a common-centroid map. The first block is the inverter-based fully differential OTA of the Kitami paper on an active RC polyphase filter (Section 5), which the six polyphase sections and their cascade will use. The six polyphase sections, each with its resistor and capacitor arrays, two OTAs in tap rings and a replica inverter on a vcm port, are drawn and signed off (the active RC polyphase filter and section passives datasheets in doc/), and their extracted cascade carries the filter's image rejection rows over the 13 corners and 40 mismatch samples. Its power-up transient is signed off at three corners in CI and studied at all 13. The 8-bit SAR converter has begun with its capacitor DAC, a 16 by 16 common-centroid MiM array whose weights, DNL and INL are signed off on the extracted netlist and over 20 mismatch samples (the SAR converter datasheet in doc/). Its comparator, sampling switch and converter come next, and a PNP bias cell, a filter tile and a 10-bit DAC come after it.
 
 Every block is regenerated from the committed source and parameters, so each copy passes the same DRC, LVS and post-extraction benches over the 13 corners of its specification.
 
@@ -11,7 +11,7 @@ On a fresh machine with the tools below, two commands are needed.
 | Command | Does |
 |---|---|
 | `make` | makes the pinned Python venv (.venv) from requirements.txt when it is missing, then builds the device units (build/units.tcl), every layout (build/gds/), schematic netlist (build/spice/), the section table and the centroid maps (build/arcpf/) and the benches' replica include (build/benches/) from source; a missing tool stops it with one line that names the tool |
-| `make test` | runs the unit tests (under Magic and in plain tclsh), the user's flow of the dowel library datasheet, the calculator and ideal-cascade tests, the bench code on known waveforms, loops and ideal stand-in sections, `signoff run` on each configuration in signoff/, the own case double_cp6_all on the extracted cascade, the centroid check of the six capacitor arrays, the tap-ring check of the six sections, the stand-in for the capacitor value row and the met-rows check, prints signoff/pending, and ends with `tests: N passed, N failed` |
+| `make test` | runs the unit tests (under Magic and in plain tclsh), the user's flow of the dowel library datasheet, the calculator and ideal-cascade tests, the bench code on known waveforms, loops and ideal stand-in sections, `signoff run` on each configuration in signoff/, the own case double_cp6_all on the extracted cascade, the centroid check of the six capacitor arrays and of the SAR DAC, the SAR DAC's bit 7 against the unit fit, the tap-ring check of the six sections, the stand-in for the capacitor value row and the met-rows check, prints signoff/pending, and ends with `tests: N passed, N failed` |
 
 `.ci/run` installs the Debian packages that are missing, then calls `make test`, and prints its wall time and processor time. On clean clones of project commit 107813f, with an empty HOME and CI=true, the run took 18.0 minutes on this machine's eight cores (80.6 processor-minutes) and 46.0 minutes limited to two cores with `taskset -c 0,1` (84.4 processor-minutes), and both gave 1154 passed, 0 failed. Most of it is the sign-off runs. The dowel library datasheet, Section 15, compares them with the commit before and names a run in which the OTA's THD bench timed out on a slower day.
 
@@ -46,7 +46,8 @@ The folders follow the data.
 | generators/ | Tcl package `dowel` (primitives, routing, rule look-up) |
 | blocks/ota/ | OTA schematic and layout script |
 | blocks/arcpf/ | the generated section table sections.csv, the scripts that plan and draw the sections and their arrays, and their generated schematic netlists |
-| benches/ | ngspice decks, one a bench, and their shared include files |
+| blocks/sar/ | the SAR DAC's plan, its layout and netlist scripts, and its generated schematic netlist |
+| benches/ | ngspice decks, one a bench, their shared include files, and the Tcl driver of the DAC weights bench |
 | checks/ | the project's own checks (met rows, capacitor centroids, tap rings around the OTAs, capacitor values less the plate overlap) |
 | design/ | the time-constant calculator (polyphase.py), the section table as ngspice parameters (sections_param.py) and the plot scripts for the datasheets |
 | signoff/ | configurations, copies of the locked limits, the open items (pending) and the met rows (met); signoff/study/ holds configurations that are run outside CI |

@@ -243,8 +243,11 @@ dowel::mim_cap -cell user_cap -w 4.00 -l 4.00
 | `-counts` | `{name count ...}`, counts even, 2 to 4096 | required |
 | `-rows`, `-columns` | 1 to 64 | the grid with the fewest cells that holds every unit, then the squarest |
 | `-dummy` | the name of dummy cells | dummy |
+| `-pair` | `{name name}`, two names apart from `-counts` and the dummy, one unit each | none |
 
-The procedure returns the map as a list of rows, row 0 first, each a list of names. Note that `dowel::mim_array` needs each line of cells towards its bottom side to hold units of one bottom net or dummies only, so a map for it either has no dummy cell or has whole rows of them, and its `-dummy` must be the array's dummy net.
+A pair holds two single units, such as a DAC's bit 0 and its terminating unit, which are judged as one capacitor. The grid's centre must then be a cell corner (even rows and columns), and the pair takes the two centre cells on one diagonal, the first name south-west of the centre. The rest of the grid is dealt as before, so the map is point-symmetric but for the pair, whose combined centroid is the centre.
+
+The procedure returns the map as a list of rows, row 0 first, each a list of names. Note that `dowel::mim_array` with row plates needs each line of cells towards its bottom side to hold units of one bottom net or dummies only, so a map for it either has no dummy cell or has whole rows of them, and its `-dummy` must be the array's dummy net.
 
 ```tcl
 set map [dowel::centroid_map -counts {ca 6 cb 2} -rows 2 -columns 4]
@@ -262,15 +265,20 @@ set map [dowel::centroid_map -counts {ca 6 cb 2} -rows 2 -columns 4]
 | `-unit_w`, `-unit_l` | 2.00 to 30.0 um, one value or `{capacitor value ...}` for every capacitor | required |
 | `-dummy` | the dummy net, which the map also uses for dummy cells | required |
 | `-bottom` | west, east, south, north, the side where the bottom plates leave | required |
+| `-plates` | row (one metal3 plate a line) or unit (one plate a unit) | row |
+| `-pair` | `{capacitor capacitor}`, two capacitors of `-nets` that may face each other | none |
 | `-ports` | every net once | top nets, bottom nets, then the dummy net |
 | `-kit` | sky130 | sky130 |
 
 The map must follow the rules below, and a map that breaks one is refused with a message that names the rule.
 
 - Every row has the same length, and every name is a capacitor of `-nets` or the dummy net.
-- The map is point-symmetric: the cell at row r and column c holds the same name as the cell at row R - 1 - r and column C - 1 - c, so every capacitor's centroid is the array's centre.
-- Every line of cells towards `-bottom` (a row for west and east, a column for south and north) holds units of one bottom net, or dummies only, because its bottom plates are one metal3 plate. A row may therefore not mix units and dummies. The dummy strip around the array is drawn by the procedure and needs no dummy cells in the map.
+- The map is point-symmetric: the cell at row r and column c holds the same name as the cell at row R - 1 - r and column C - 1 - c, so every capacitor's centroid is the array's centre. The two capacitors of `-pair` may hold opposite cells.
+- With row plates, every line of cells towards `-bottom` (a row for west and east, a column for south and north) holds units of one bottom net, or dummies only, because its bottom plates are one metal3 plate. A row may therefore not mix units and dummies. The dummy strip around the array is drawn by the procedure and needs no dummy cells in the map.
+- With unit plates, a line may hold any bottom nets but only one top net, and its dummies stand at its ends or fill it.
 - Every capacitor has at least one unit.
+
+With unit plates every unit keeps its own metal3 plate, spaced like the lines, so the units of a DAC can each reach their bit. Each plate drops through a via2 beside its capm onto a metal2 track of its bottom net, one 0.14 um track a net at a 0.4 um pitch under the line, and the tracks leave under the strip to the risers. A 2 um unit has a 2.4 um plate, so a line of such units holds six bottom nets, and a refusal gives the plate size that more nets need. The via4 of each top plate lands just past the edge of the contact that faces the next line, because a via4 over a short unit's contact leaves no room for its via3 cuts. End dummies join the strip in metal3, and their top plates are tied to their bottom plates in metal4.
 
 The rows are spaced so that each capm keeps 1.34 um from the metal3 plate of the next line, and the strip's bars stop short of the corners, because KLayout's capm.2b holds the grown plates of two bars apart across the inner corner. The metal5 tracks are 1.6 um wide at a 3.2 um pitch, so a unit must be long enough for the tracks of its line, and a refusal gives the least drawn length. The array is planned with its bottom plates to the west and turned into place, and a quarter turn swaps the drawn w and l, so every unit still extracts with the asked `-unit_w` and `-unit_l`. The option `-dummies` of earlier versions named the dummy net and is refused with a message that names `-dummy`, because `-dummies` counts units in the resistor primitives.
 

@@ -11,6 +11,7 @@ namespace eval dowel {
         capm_plate_spacing  1.2
         capm_via3_spacing   0.14
         capm_via2_spacing   0.1
+        mimcc_cut_span      0.72
         mimcc_m4_surround   0.005
         m5_width            1.6
         m5_spacing          1.6
@@ -399,6 +400,26 @@ proc dowel::mim_unit_plates {line plates nets dummy ix0 ix1 cy via2 via2_keep ex
     return $exits
 }
 
+# Magic cuts the via3 squares of a top contact on a 0.4 um grid, and the
+# via4 on the contact takes its place, so some piece of the contact beside
+# or past the via4 must be wide enough for a cut wherever the grid falls.
+# A via4 over a 2 by 2 um unit left none, and the GDS lost the top plate's
+# cuts with no more than a CIF warning.
+proc dowel::mim_cut_room {name w l inset offset via4 span} {
+    set contact_w [expr {$w - 2 * $inset}]
+    set contact_l [expr {$l - 2 * $inset}]
+    set side [expr {($contact_w - $via4) / 2.0}]
+    set past [expr {$contact_l / 2.0 - abs($offset) - $via4 / 2.0}]
+    set before [expr {$contact_l / 2.0 + abs($offset) - $via4 / 2.0}]
+    if {($side >= $span - 1e-9 && $contact_l >= $span - 1e-9)
+            || ($contact_w >= $span - 1e-9 && max($past, $before) >= $span - 1e-9)} {
+        return
+    }
+    error "dowel::mim_array: units of $name leave no room for via3 cuts beside their via4,\
+        allowed units at least [snap_up [expr {$via4 + 2 * ($span + $inset)}] 0.01] um along the line,\
+        or -plates unit"
+}
+
 proc dowel::mim_track_length {count pitch via4 inset top_over row_space pair_tracks} {
     set reach [expr {2 * (($count - 1) / 2.0 * $pitch + $via4 / 2.0 + $inset - $top_over)}]
     set spacing [expr {$pair_tracks / 2.0 * $pitch - $row_space}]
@@ -428,6 +449,7 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
     set plate_over [mim_rule capm_m3_enclosure $kit]
     set via_keep  [mim_rule capm_via3_spacing $kit]
     set top_over  [mim_rule mimcc_m4_surround $kit]
+    set cut_span  [mim_rule mimcc_cut_span $kit]
     set m5_width  [mim_rule m5_width $kit]
     set m5_pitch  [expr {$m5_width + [mim_rule m5_spacing $kit]}]
     set pad3      [expr {$via3 + 2 * $extra}]
@@ -625,6 +647,7 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
                         error "dowel::mim_array: units of $name are too short for $count metal5 tracks,\
                             allowed a drawn length of at least [mim_track_length $count {*}$track_args]"
                     }
+                    mim_cut_room $name $w $l $inset [expr {$ty - $cy}] $via4 $cut_span
                     set cx [expr {($c + 0.5) * $pitch_x}]
                     lappend shapes [list via4 [expr {$cx - $via4 / 2.0}] [expr {$ty - $via4 / 2.0}] \
                                               [expr {$cx + $via4 / 2.0}] [expr {$ty + $via4 / 2.0}]]

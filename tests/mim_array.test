@@ -808,4 +808,51 @@ test array-unit-drc {unit-plate arrays on each side are clean and keep their cen
     }
 } -result {t_arr_unit_west 0 t_arr_unit_east 0 t_arr_unit_south 0 t_arr_unit_north 0 {centroid: PASS t_arr_unit_west} {p 8 q 4 r 2 s+t 2} {centroid: PASS t_arr_unit_east} {p 8 q 4 r 2 s+t 2} {centroid: PASS t_arr_unit_south} {p 8 q 4 r 2 s+t 2} {centroid: PASS t_arr_unit_north} {p 8 q 4 r 2 s+t 2}}
 
+# ------------------------------------------------------------
+#  Room for the top contact's via3 cuts
+# ------------------------------------------------------------
+# A via4 centred on the 1.6 um contact of a 2 by 2 um unit leaves 0.21 um
+# on each side, and Magic's gds write cut no via3 there. A contact piece
+# of 0.72 um beside the via4 holds a cut wherever the 0.4 um grid falls,
+# which with one track takes a unit 1.18 + 2 (0.72 + 0.2) = 3.02 um long
+# along the line.
+set array_cut_refusal {dowel::mim_array: units of a leave no room for via3 cuts beside their via4, allowed units at least 3.02 um along the line, or -plates unit|no new cell}
+
+test array-cut-small {a 2 by 2 um unit with row plates is refused} -body {
+    refused {dowel::mim_array -cell t_arr_cut -map {{a a} {a a}} -nets {a ta bot} \
+        -unit_w 2 -unit_l 2 -dummy vss -bottom west}
+} -result $array_cut_refusal
+
+test array-cut-past {a unit 3.01 um along the line is refused} -body {
+    refused {dowel::mim_array -cell t_arr_cut -map {{a a} {a a}} -nets {a ta bot} \
+        -unit_w 3.01 -unit_l 2 -dummy vss -bottom west}
+} -result $array_cut_refusal
+
+test array-cut-turned {along the line is -unit_l with the bottom plates to the south} -body {
+    refused {dowel::mim_array -cell t_arr_cut -map {{a a} {a a}} -nets {a ta bot} \
+        -unit_w 2 -unit_l 3.01 -dummy vss -bottom south}
+} -result $array_cut_refusal
+
+test array-cut-limit {a unit 3.02 um along the line is drawn and written with every cut} -body {
+    dowel::mim_array -cell t_arr_cut -map {{a a} {a a}} -nets {a ta bot} \
+        -unit_w 3.02 -unit_l 2 -dummy vss -bottom west
+    feedback clear
+    array_write_gds t_arr_cut
+    feedback count
+} -cleanup {
+    feedback clear
+    cellname delete t_arr_cut
+} -result 0
+
+test array-cut-past-track {two tracks over a narrow unit leave a piece past the via4} -body {
+    dowel::mim_array -cell t_arr_cut -map {{a b} {b a}} -nets {a ta bot b tb bot} \
+        -unit_w 2 -unit_l 5 -dummy vss -bottom west
+    feedback clear
+    array_write_gds t_arr_cut
+    feedback count
+} -cleanup {
+    feedback clear
+    cellname delete t_arr_cut
+} -result 0
+
 tcltest::cleanupTests

@@ -280,7 +280,7 @@ The map must follow the rules below, and a map that breaks one is refused with a
 
 With unit plates every unit keeps its own metal3 plate, spaced like the lines, so the units of a DAC can each reach their bit. Each plate drops through a via2 beside its capm onto a metal2 track of its bottom net, one 0.14 um track a net at a 0.4 um pitch under the line, and the tracks leave under the strip to the risers. A 2 um unit has a 2.4 um plate, so a line of such units holds six bottom nets, and a refusal gives the plate size that more nets need. The via4 of each top plate lands just past the edge of the contact that faces the next line, because a via4 over a short unit's contact leaves no room for its via3 cuts. End dummies join the strip in metal3, and their top plates are tied to their bottom plates in metal4.
 
-The rows are spaced so that each capm keeps 1.34 um from the metal3 plate of the next line, and the strip's bars stop short of the corners, because KLayout's capm.2b holds the grown plates of two bars apart across the inner corner. The metal5 tracks are 1.6 um wide at a 3.2 um pitch, so a unit must be long enough for the tracks of its line, and a refusal gives the least drawn length. The array is planned with its bottom plates to the west and turned into place, and a quarter turn swaps the drawn w and l, so every unit still extracts with the asked `-unit_w` and `-unit_l`. The option `-dummies` of earlier versions named the dummy net and is refused with a message that names `-dummy`, because `-dummies` counts units in the resistor primitives.
+The rows are spaced so that each capm keeps 1.34 um from the metal3 plate of the next line, and the strip's bars stop short of the corners, because KLayout's capm.2b holds the grown plates of two bars apart across the inner corner. The metal5 tracks are 1.6 um wide at a 3.2 um pitch, so a unit must be long enough for the tracks of its line, and a refusal gives the least drawn length. With row plates the via4 sits on the top contact, whose via3 squares Magic cuts on a 0.4 um grid, so some piece of the contact beside or past the via4 must be 0.72 um across. A unit that leaves none, such as 2 by 2 um under one track, is refused with the least size along the line (3.02 um for one track), because its GDS would lose the top plate's cuts with no more than a warning of `gds write`. The array is planned with its bottom plates to the west and turned into place, and a quarter turn swaps the drawn w and l, so every unit still extracts with the asked `-unit_w` and `-unit_l`. The option `-dummies` of earlier versions named the dummy net and is refused with a message that names `-dummy`, because `-dummies` counts units in the resistor primitives.
 
 Each top and bottom net has its pin on its metal3 riser, and the dummy net on the metal4 of a corner tie, as ports in the order of `-ports`. Beside `width`, `height` and `pins` (each `{layer {x0 y0 x1 y1}}`) the procedure returns `pitch` (`{x y}` of the unit grid), `outer` (the dummy strip's outer edge) and `units`, a list of `{name x y}` with the centre of every unit, for centroid checks.
 

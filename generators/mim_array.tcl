@@ -548,7 +548,6 @@ proc dowel::mim_array_plan {params frame_map sizes units} {
         set band_y0 [expr {$r * $pitch_y + $gap / 2.0}]
         set band_y1 [expr {($r + 1) * $pitch_y - $gap / 2.0}]
         set filler [expr {[lsort -unique $line] eq [list $dummy]}]
-        set ends [lsearch -all -not -exact $line $dummy]
         set plates {}
 
         # units centred in their cells

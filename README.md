@@ -13,7 +13,7 @@ On a fresh machine with the tools below, two commands are needed.
 | `make` | makes the pinned Python venv (.venv) from requirements.txt when it is missing, then builds the device units (build/units.tcl), every layout (build/gds/), schematic netlist (build/spice/), the section table and the centroid maps (build/arcpf/) and the benches' replica include (build/benches/) from source; a missing tool stops it with one line that names the tool |
 | `make test` | runs the unit tests (under Magic and in plain tclsh), the user's flow of the dowel library datasheet, the calculator and ideal-cascade tests, the bench code on known waveforms, loops and ideal stand-in sections, `signoff run` on each configuration in signoff/, the own case double_cp6_all on the extracted cascade, the centroid check of the six capacitor arrays and of the SAR DAC, the SAR DAC's bit 7 against the unit fit, the tap-ring check of the six sections, the stand-in for the capacitor value row and the met-rows check, prints signoff/pending, and ends with `tests: N passed, N failed` |
 
-`.ci/run` installs the Debian packages that are missing, then calls `make test`, and prints its wall time and processor time. On clean clones of project commit 107813f, with an empty HOME and CI=true, the run took 18.0 minutes on this machine's eight cores (80.6 processor-minutes) and 46.0 minutes limited to two cores with `taskset -c 0,1` (84.4 processor-minutes), and both gave 1154 passed, 0 failed. Most of it is the sign-off runs. The dowel library datasheet, Section 15, compares them with the commit before and names a run in which the OTA's THD bench timed out on a slower day.
+`.ci/run` installs the Debian packages that are missing, then calls `make test`, and prints its wall time and processor time. On clean clones of project commit 5baa9e6, with an empty HOME and CI=true, the run took 15.8 minutes on this machine's eight cores (66.2 processor-minutes) and 35.2 minutes limited to two cores with `taskset -c 0,1` (60.7 processor-minutes), and both gave 1263 passed, 0 failed. Most of it is the sign-off runs. The SAR converter datasheet, Section 7, lists them beside earlier runs, and the dowel library datasheet, Section 15, names a run in which the OTA's THD bench timed out on a slower day.
 
 A configuration can end SIGNOFF OPEN while `make test` passes, because SIGNOFF OPEN means that every failing item stands as a row in signoff/pending, which `make test` prints at its end. Those rows are the figures not met yet and the cells not built yet, and nothing is signed off until the list is empty.
 

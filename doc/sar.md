@@ -17,23 +17,23 @@ blocks/sar/dac.tcl holds the plan, and one procedure each draws the layout (bloc
 
 ## 2 Unit size
 
-The unit is the smallest cap_mim_m3_1 that the kit draws, 2 by 2 um. It was chosen from the four figures below, for the unit sizes of the first column, before the array was drawn.
+The unit is the smallest cap_mim_m3_1 that the kit draws, 2 by 2 um. It was chosen from the four figures below, for the unit sizes of the first column of the table that follows.
 
 - Mismatch. The kit gives sigma(C)/C = 0.0047 / sqrt((w + 0.15)(l + 0.15)). The width of code 128 is set by the 127/128 carry, bit 7 against bits 6 to 0, where all 255 switched units change, so its sigma is sqrt(255) sigma(C)/C in LSB.
 - kT/C noise of the whole array against half an LSB at 1.8 V full scale (3.52 mV).
 - The top plate's parasitic against the array's capacitance, a gain error of the converter.
 - Settling of the track phase. The sampling switch is drawn by a later issue, so an on-resistance of 500 ohm is assumed here. The top plate must settle from a 1.4 V step to 0.25 LSB within the two track periods (20 ns), which takes ln(1.4 V / 1.76 mV) = 6.7 time constants.
 
-The figures by hand, with C = 2.000 w l + 0.300 (w + l) + 0.045 fF (section passives datasheet, Section 2), are given in the next table.
+The figures by hand, with C = 2.000 w l + 0.300 (w + l) + 0.045 fF (section passives datasheet, Section 2), are given in the next table. Ctot is the drawn total of the 256 units. The parasitic Cpar is the top plate's capacitance to vss, extracted by Magic from the same cell drawn once with each unit size outside CI (blocks/sar/dac.tcl with its unit size changed, flattened and extracted with ext2spice, not through `signoff`).
 
-| Unit (um) | Unit C (fF) | Ctot (pF) | sigma(C)/C | Code 128 sigma (LSB) | kT/C at 125 C (uV) | Track settling (ns) |
-|---|---|---|---|---|---|---|
-| 2 x 2 | 9.245 | 2.367 | 0.219 % | 0.035 | 48 | 7.9 |
-| 2 x 3 | 13.545 | 3.468 | 0.181 % | 0.029 | 40 | 11.6 |
-| 3 x 3 | 19.845 | 5.080 | 0.149 % | 0.024 | 33 | 17.0 |
-| 4 x 4 | 34.445 | 8.818 | 0.113 % | 0.018 | 25 | 29.5 |
+| Unit (um) | Unit C (fF) | Ctot (pF) | sigma(C)/C | Code 128 sigma (LSB) | kT/C at 125 C (uV) | Cpar (fF) | Cpar / Ctot | Track settling (ns) | Cell (um2) |
+|---|---|---|---|---|---|---|---|---|---|
+| 2 x 2 | 9.245 | 2.367 | 0.219 % | 0.035 | 48 | 71.5 | 3.0 % | 7.9 | 7594 |
+| 2 x 3 | 13.545 | 3.468 | 0.181 % | 0.029 | 40 | 85.9 | 2.5 % | 11.6 | 8874 |
+| 3 x 3 | 19.845 | 5.080 | 0.149 % | 0.024 | 33 | 92.1 | 1.8 % | 17.0 | 11120 |
+| 4 x 4 | 34.445 | 8.818 | 0.113 % | 0.018 | 25 | 112.7 | 1.3 % | 29.5 | 15295 |
 
-Even the smallest unit keeps three sigma of the carry below a quarter of the 0.5 LSB limit and its noise 70 times below half an LSB, while settling grows with the unit. The 2 by 2 um unit is therefore drawn. The parasitic figure was measured on the drawn array only: the extracted top plate has 71.5 fF to vss against 2632 fF to the bit plates, 2.7 %, so a plate step reaches the top plate with a gain of 0.974 (Section 4). With the extracted Ctot and Cpar the track time constant at 500 ohm is 1.35 ns and the top plate settles in 9.0 ns. Bit 7's plate sees C7 in series with the rest of the plate's capacitance, 675 fF, so its driver settles the top plate to 0.25 LSB within 6.5 ns if its resistance is at most 1.5 kohm. Both resistances are the assumptions that the switch and the drivers must meet.
+Even the smallest unit keeps three sigma of the carry below a quarter of the 0.5 LSB limit and its noise 70 times below half an LSB. Its larger Cpar / Ctot is only a gain error, which the converter's predicted codes take from the extracted top plate, while settling and area grow with the unit. The 2 by 2 um unit is therefore drawn. On its extracted netlist the top plate has 71.5 fF to vss against 2632 fF to the bit plates, 2.7 %, so a plate step reaches the top plate with a gain of 0.974 (Section 4). With the extracted Ctot and Cpar the track time constant at 500 ohm is 1.35 ns and the top plate settles in 9.0 ns. Bit 7's plate sees C7 in series with the rest of the plate's capacitance, 675 fF, so its driver settles the top plate to 0.25 LSB within 6.5 ns if its resistance is at most 1.5 kohm. Both resistances are the assumptions that the switch and the drivers must meet.
 
 ## 3 Map and layout
 
@@ -96,4 +96,15 @@ checks/centroid.tcl passes `sar_dac` in `make test`, with every bit at 0.00000 u
 
 ## 7 Sign-off and run time
 
-signoff/sar.toml includes the locked signoff/sar.limits.toml, holds `sar_dac` through DRC, LVS and PEX with "c" parasitics (MiM units only), runs both benches and the fault, and compares the committed netlist. The stretch row carry_dnl is not measured until the carry bench exists, and every converter item that is not built stands in signoff/pending. The whole configuration took 27 s of wall time on one core for 27 s of processor time (0.45 processor-minutes), inside the 3 processor-minutes of the DAC line of the budget. Each bench run takes about 1 s, and both benches set `minutes = 2`.
+signoff/sar.toml includes the locked signoff/sar.limits.toml, holds `sar_dac` through DRC, LVS and PEX with "c" parasitics (MiM units only), runs both benches and the fault, and compares the committed netlist. The stretch row carry_dnl is not measured until the carry bench exists, and every converter item that is not built stands in signoff/pending. The whole configuration took 27 s of wall time on one core for 27 s of processor time (0.45 processor-minutes), inside the 3 processor-minutes of the DAC line of the budget. Each bench run takes about 1 s, and both benches set `minutes = 1`, the least whole minute.
+
+The clean-clone runs of `.ci/run` of project commit 5baa9e6, with an empty HOME and CI=true, are listed below beside the last recorded runs before the DAC (dowel library datasheet, Section 15). Both gave 1263 passed, 0 failed.
+
+| Commit | Cores | Wall time | Processor time |
+|---|---|---|---|
+| 107813f | 8 | 18.0 min | 80.6 min |
+| 107813f | 2 (`taskset -c 0,1`) | 46.0 min | 84.4 min |
+| 5baa9e6 | 8 | 15.8 min | 66.2 min |
+| 5baa9e6 | 2 (`taskset -c 0,1`) | 35.2 min | 60.7 min |
+
+The DAC adds less than a processor-minute, so the drop against 107813f is the machine's speed, which varied about twofold on the day of the earlier runs.

@@ -121,7 +121,7 @@ proc dac_weights::simulate {dir deck} {
     # A missing model is only a warning to ngspice, which then runs on
     # with the element at a wrong value.
     set pattern {(?i)^\s*(error|fatal)|simulation\(s\) aborted|timestep too small|can't find model}
-    foreach line [split [sar_weights::read_text $log "ngspice log"] \n] {
+    foreach line [split [shapes::read_text $log "ngspice log"] \n] {
         if {[regexp $pattern $line]} {
             error "ngspice printed '[string trim $line]', see $log"
         }
@@ -147,7 +147,7 @@ proc dac_weights::main {} {
     if {![sar_weights::number $vdd] || $vdd <= 0} {
         error "SIGNOFF_VDD '$vdd' is not a supply above zero"
     }
-    sar_weights::read_text $header header
+    shapes::read_text $header header
     set ports [sar_weights::ports $netlist]
 
     # Simulation

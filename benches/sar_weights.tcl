@@ -1,6 +1,8 @@
 # ============================================================
 #  sar_weights.tcl   SAR DAC weights, conversion loop and linearity
 # ============================================================
+source [file join [file dirname [file dirname [file normalize [info script]]]] checks shapes.tcl]
+
 namespace eval sar_weights {
     variable plates {b7 b6 b5 b4 b3 b2 b1 b0 bt}
     variable steps  60
@@ -10,19 +12,6 @@ namespace eval sar_weights {
 # ------------------------------------------------------------
 #  Inputs
 # ------------------------------------------------------------
-proc sar_weights::read_text {path what} {
-    if {![file exists $path]} {
-        error "$what $path does not exist"
-    }
-    if {![file isfile $path] || ![file readable $path]} {
-        error "$what $path cannot be read"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
 # A plain decimal, never NaN, and below 1e300 so that it cannot be Inf
 proc sar_weights::number {value} {
     return [expr {[regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]
@@ -32,7 +21,7 @@ proc sar_weights::number {value} {
 # Port names of .subckt sar_dac in the netlist's order, lower case
 proc sar_weights::ports {path} {
     variable plates
-    set text [read_text $path netlist]
+    set text [shapes::read_text $path netlist]
 
     # Continuation lines
     set lines {}
@@ -94,7 +83,7 @@ proc sar_weights::ports {path} {
 proc sar_weights::read_output {path} {
     variable plates
     set values {}
-    foreach line [split [read_text $path "ngspice output"] \n] {
+    foreach line [split [shapes::read_text $path "ngspice output"] \n] {
         if {![regexp {^(w|q)_(b[0-7]|bt)\M} $line]} {
             continue
         }

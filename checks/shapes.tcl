@@ -1,8 +1,9 @@
 # ============================================================
 #  shapes.tcl   files and rectangles shared by the own checks
 # ============================================================
-# Plain Tcl, sourced by checks/centroid.tcl, checks/tap_rings.tcl and
-# checks/mim_overlap.tcl. Only mag_rects needs Magic.
+# Plain Tcl, sourced by checks/centroid.tcl, checks/tap_rings.tcl,
+# checks/mim_overlap.tcl and benches/sar_weights.tcl. Only mag_rects
+# needs Magic.
 namespace eval shapes {}
 
 # ------------------------------------------------------------

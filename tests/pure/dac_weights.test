@@ -278,7 +278,7 @@ proc bench {name netlist} {
         }
         set status [lindex $code 2]
     }
-    return [list $status [sar_weights::read_text $out stdout] [sar_weights::read_text $err stderr]]
+    return [list $status [shapes::read_text $out stdout] [shapes::read_text $err stderr]]
 }
 
 proc figure {text name} {
@@ -336,7 +336,7 @@ test bench-garbled {a stand-in that ngspice cannot read fails} {
 } [list 1 {} "dac_weights: ngspice failed (exit 1), see [file join $work garbled dac_weights.log]\n"]
 
 test bench-no-model {an element with an unknown model fails} {
-    set text [sar_weights::read_text [file join $cases ideal.spice] stand-in]
+    set text [shapes::read_text [file join $cases ideal.spice] stand-in]
     set path [write no_model.spice [string map {{C3  top b3 73.96f} {C3  top b3 73x96f}} $text]]
     lassign [bench no_model $path] status text message
     list $status $text [string match "dac_weights: ngspice printed 'warning, can't find model*" $message]

@@ -5,7 +5,7 @@
 Design review table
 ===================
 
-Every finding of the first four reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review, C-1 and C-2 those of the review of the cascade plan, and A-5 the first case of the review of the SAR converter plan to be covered.
+Every finding of the first four reviews of the plan is listed below with its severity, the fix, and the test, bench or run that covers it, or the pending row under which it waits. A finding is high where it would let a broken block pass sign-off, medium where it would cost a row, and low where it would cost time only. S-1 to S-6 are the six cases of the second review, C-1 and C-2 those of the review of the cascade plan, A-5 the first case of the review of the SAR converter plan to be covered, and P-1 a finding of the project's own.
 
 .. list-table::
    :header-rows: 1
@@ -99,3 +99,7 @@ Every finding of the first four reviews of the plan is listed below with its sev
      - low
      - Each SAR line is measured on its first cell or a stand-in before more is added, and the lines are ceilings.
      - The DAC line: the whole of ``signoff run signoff/sar.toml`` with DRC, LVS, PEX, ``dac_weights``, 20 samples of ``dac_mismatch`` and the fault ``dac_off_centroid`` took 27 s on one core, 0.45 of its 3 processor-minutes (SAR converter datasheet, Section 7). The comparator, switch, converter and carry lines wait under ``unbuilt:sar_comparator``, ``unbuilt:sar_sampling_switch``, ``unbuilt:sar_converter`` and ``unbuilt:carry``.
+   * - P-1. The datasheets gave the CMRR, one operating point and mismatch image rejection without the conditions that bound them.
+     - low
+     - Each statement names its definition or corners, and the cases outside them.
+     - Not run here: a change of words.

@@ -174,7 +174,7 @@ The long form has more than 101 points in the band, so its deck prints no IRR fi
 
 ### 8.3 Mismatch
 
-The row irr_mismatch runs the cascade at typical with 40 fixed-seed mismatch samples of the kit's devices. The figures below are from the same sign-off run.
+The row irr_mismatch runs the cascade at typical with 40 fixed-seed mismatch samples of the kit's devices. Mismatch is not sampled at the other corners. At the cold corners at 1.71 V (ss_1v71_m40 and tt_1v71_m40), mismatched samples of the cascade fall below 30 dB of image rejection over 0.2 to 5 MHz, most of them at ss_1v71_m40. The figures below are from the same sign-off run.
 
 | Figure | Least | Greatest | Mean | Sigma |
 |---|---|---|---|---|
@@ -275,7 +275,7 @@ The own row `cascade_startup` (at most 50 mV) runs in CI at typical, ss_1v71_m40
 | ss_1v71_m40 (CI) | 3.05 | ff_1v89_125 | 5.42 |
 | ss_1v71_125 | 4.46 | | |
 
-Every corner settles within 6.1 mV of its `vcm`, so no corner is listed as open.
+Every corner settles within 6.1 mV of its `vcm`, so no corner is listed as open. At sf and -40 C, outside the specification's corners, a cascade kicked to the upper rail stays latched there (inverter OTA datasheet, Section 1).
 
 The bench's power to see a latch is tested in two ways. In `make test` (tests/cascade_cases.sh) the deck runs on the ideal stand-ins, where the clean cascade gives 1.65 mV, and a stand-in section 2 whose amplifiers follow their own output common mode with a gain of 3, so that it has two rail states and an unstable middle, powers up latched and gives 1481 mV. Outside CI, section 6's OTAs were weakened in a copy of the extracted cascade at typical by removing CMFB transistors (gate on cmo, drain on xp or xn) from section 6's netlist until two, one or none of the five a side remained, and run through the bench with the sign-off's typical deck (`ngspice -b run.sp` in a copy of build/signoff/arcpf.sim.cascade_startup/spec/cascade_startup/typical with the edited cells.spice).
 

@@ -9,11 +9,11 @@ Six averaging inverters (group B) sense the common mode. Two average the inputs 
 Groups A and B, CMFF and CMFB share one unit inverter (nfet 0.84 um, pfet 2.52 um, l 0.5 um) and differ only in count, so they share one trip point, and the output common mode settles at the trip point that the next section's inputs expect. The counts set the two balances of the common-mode paths:
 
 - The input common mode reaches xp through group A (four units) and, inverted twice, through cmi (gain two) and the CMFF (two units). The two cancel, which gives the CMRR.
-- The CMFB has five units against group A's four. Near a rail the CMFB therefore outpulls group A, and the common mode in a section has one operating point. The diode of eight units at cmo keeps the small-signal gain of the common-mode loop near that of the differential loop.
+- The CMFB has five units against group A's four. At the 13 corners of the specification the CMFB therefore outpulls group A near a rail, and the common mode in a section has one operating point. The diode of eight units at cmo keeps the small-signal gain of the common-mode loop near that of the differential loop.
 
 The inverters run near or below threshold, because Vtn + |Vtp| is close to the supply, so their current changes about sixty-fold between ss, 1.71 V, -40 C and ff, 1.89 V, 125 C. The supply current is set by the fast hot corner, and gm, gain and swing by the slow cold one.
 
-Note that the OTA must not be used with its outputs tied straight to its inputs. With unity common-mode feedback from outside, group A's positive common-mode path is as strong as the CMFB, and the operating point is not unique (on the schematic at the typical corner a second one lies at 1.13 V). In a section, or in any network that feeds back half the output common mode or less, it is unique (row `cm_states`, Section 5).
+Note that the OTA must not be used with its outputs tied straight to its inputs. With unity common-mode feedback from outside, group A's positive common-mode path is as strong as the CMFB, and the operating point is not unique (on the schematic at the typical corner a second one lies at 1.13 V). In a section, or in any network that feeds back half the output common mode or less, it is unique at the 13 corners of the specification (row `cm_states`, Section 5). At slow nfet with fast pfet (sf) and -40 C, outside those corners, a section whose outputs are driven to the upper rail stays latched there until its outputs are pulled down or the supply is cycled.
 
 ## 2 Ports
 
@@ -145,9 +145,9 @@ The table below holds every row at every corner from `signoff run signoff/ota.to
 | ff_1v89_m40 | 70.63 | 100.62 | 0.395 | 84.30 | 2.938 | 55.5 | 0.0002 | 1 |
 | ff_1v89_125 | 62.24 | 110.32 | 1.842 | 79.71 | 3.654 | 61.0 | 0.0003 | 1 |
 
-The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`, then at a 1 ns step, now at 5 ns as Section 4 gives) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
+The columns are the rows of signoff/ota.toml: `gain` (bench `ota_ac`, at 1 kHz), `gm` (`ota_gm`, (i(outp) - i(outn)) / 2 over v(inp) - v(inn), outputs shorted to AC ground), `idd` (`ota_op`), `cmrr` (`ota_ac`, at 100 kHz, the differential gain over the output common mode per input common mode), `swing` (`ota_thd`), `phase_margin` (`ota_loop`), and the own rows `startup` (`ota_startup`, then at a 1 ns step, now at 5 ns as Section 4 gives) and `cm_states` (`ota_cmdc`). The phase of the differential gain at 1 kHz lies between 157.5 and 179.6 degrees, because the Miller pole sits at about 2.4 kHz (ss_1v71_m40) to 160 kHz (ff_1v89_125), estimated from that phase. `ota_ac` therefore judges the sign at 10 Hz, where every corner reads 179.76 to 180.00 degrees.
 
-The same run sampled device mismatch ten times at the typical corner with fixed seeds. The gain ranged from 69.60 to 70.02 dB, the supply current from 0.441 to 0.451 mA and the CMRR from 54.59 to 84.32 dB, so the three mismatch rows hold.
+The same run sampled device mismatch ten times at the typical corner with fixed seeds. The gain ranged from 69.60 to 70.02 dB, the supply current from 0.441 to 0.451 mA and the CMRR from 54.59 to 84.32 dB, so the three mismatch rows hold. Mismatch also turns input common mode into a differential output. Measured as the differential gain over that conversion, most mismatch samples at typical fall below 50 dB, and no row holds it.
 
 The own rows `loop_s1` and `loop_s6` hold the differential loop margin in the closed loops of sections 1 and 6 (benches `ota_loop_s1` and `ota_loop_s6`), with each section's Rz, Cz, Rp and Cp read from blocks/arcpf/sections.csv and the next section's input network as load. The table below gives them with the trip point of the unit inverter (the replica in `ota_op`) and the output common mode in the same run.
 
